@@ -1,0 +1,86 @@
+* Synapse column and charge packet
+
+.subckt column colp coln integw vdd vss vcell vpacket wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 pktp pktn
+
+* Cells on colp
+XCP1 fp wp1 sp1 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.6 uA in weak inversion, saturated above 0.1 V
+XSP1 sp1 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP2 fp wp2 sp2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2 sp2 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP3 fp wp3 sp3 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP3 sp3 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP4 fp wp4 sp4 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP4 sp4 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP5 fp wp5 sp5 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP5 sp5 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP6 fp wp6 sp6 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP6 sp6 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP7 fp wp7 sp7 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP7 sp7 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP8 fp wp8 sp8 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP8 sp8 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cells on coln
+XCN1 fn wn1 sn1 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1 sn1 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN2 fn wn2 sn2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2 sn2 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN3 fn wn3 sn3 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN3 sn3 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN4 fn wn4 sn4 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN4 sn4 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN5 fn wn5 sn5 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN5 sn5 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN6 fn wn6 sn6 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN6 sn6 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN7 fn wn7 sn7 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN7 sn7 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN8 fn wn8 sn8 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN8 sn8 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cell bias reference, 3.6 uA from the bench
+XCREF vcell vcell vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Packet cells, 200 uA per side for 2 ns
+XKP fp vpacket kp vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=49 ps=49 $ 200 uA at gm/ID 10, vdsat near 0.15 V
+XKSP kp pktp_far vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=2.9 pd=24.6 ps=24.6
+XKN fn vpacket kn vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=49 ps=49
+XKSN kn pktn_far vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=2.9 pd=24.6 ps=24.6
+XKREF vpacket vpacket vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/20 of a packet cell
+
+* Packet switch drivers
+XDP1N pktpb pktp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1P pktpb pktp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP2N pktp_far pktpb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDP2P pktp_far pktpb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDN1N pktnb pktn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN1P pktnb pktn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2N pktn_far pktnb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN2P pktn_far pktnb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* Word line, 0.2 kohm and 50 fF
+Rwl integw integw_far 200
+Cwl integw_far vss 50f
+
+* Column wire, 0.5 pF per side in five sections
+Rp1 colp p1 50
+Cp1 p1 vss 100f
+Rp2 p1 p2 50
+Cp2 p2 vss 100f
+Rp3 p2 p3 50
+Cp3 p3 vss 100f
+Rp4 p3 p4 50
+Cp4 p4 vss 100f
+Rp5 p4 fp 50
+Cp5 fp vss 100f
+Rn1 coln n1 50
+Cn1 n1 vss 100f
+Rn2 n1 n2 50
+Cn2 n2 vss 100f
+Rn3 n2 n3 50
+Cn3 n3 vss 100f
+Rn4 n3 n4 50
+Cn4 n4 vss 100f
+Rn5 n4 fn 50
+Cn5 fn vss 100f
+.ends column

@@ -1,0 +1,35 @@
+* Cascode bias generator
+
+.subckt bias vdd vss iref vbp vbpc vbnc vbn
+
+* Reference diode, 10 uA drawn out of iref by the bench
+XMR iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=5.12 L=1 nf=1 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ 1/25 of a top source, same gm/ID 8
+Cw1 iref vss 10f
+
+* Mirrors of the reference
+XMM1 vbnc iref vdd vdd sky130_fd_pr__pfet_01v8 W=5.12 L=1 nf=1 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ 10 uA into the vbnc diode
+XMM2 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 W=25.6 L=1 nf=4 ad=3.71 as=3.71 pd=30.6 ps=30.6 $ 50 uA into the sink replica, 1/10 of a sink
+XMM5 vbpn iref vdd vdd sky130_fd_pr__pfet_01v8 W=5.12 L=1 nf=1 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ 10 uA into the NMOS diode
+XMM4 vbpn vbpn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS diode at gm/ID 9 (5.5 uA/um)
+XMM3 vbpc vbpn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA out of the vbpc diode
+XMM6 vbp vbpn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA out of the vbp diode
+Cw4 vbpn vss 5f
+
+* Top source gate
+XMV vbps vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5.12 L=1 nf=1 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ 1/25 of a top source, so 250 uA per side
+XMVC vbp vbpc vbps vdd sky130_fd_pr__pfet_01v8 W=4.56 L=0.5 nf=1 ad=1.32 as=1.32 pd=9.7 ps=9.7 $ 1/25 of an OTA cascode, so XMV sees the top sources' Vsd
+Cw5 vbp vss 20f
+
+* PMOS cascode gate
+XMC4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode leaves about 0.3 V across the top sources
+Cw3 vbpc vss 10f
+
+* NMOS cascode gate
+XMC1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=1 L=3.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode puts the folding nodes near 0.3 V
+Cw2 vbnc vss 10f
+
+* Sink and cascode replica
+XMC2 vbn vbnc nrs vss sky130_fd_pr__nfet_01v8 W=8.8 L=0.5 nf=1 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ 1/5 of an OTA cascode at 1/5 of its current
+XMC3 nrs vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6 $ 1/10 of a sink at 1/10 of its current, 10 um2 for 1.1 mV
+Cw6 vbn vss 10f
+.ends bias

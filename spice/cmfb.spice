@@ -1,0 +1,49 @@
+* Switched-capacitor common-mode feedback
+
+.subckt cmfb vdd vss outp outn vocm vbn vcmfb p1 p1b p2 p2b init initb
+
+* Sense capacitors
+XC1P vcmfb outp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 $ 120 fF, with C2 about 0.6 of the output common mode reaches the sinks
+XC1N vcmfb outn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+
+* Refresh capacitors
+XC2P rbp rap sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 $ equal to C1, so a step error halves each frame
+XC2N rbn ran sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+
+* Refresh in p1, outer plates to vocm
+XS1NP rap p1 vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 120 fF in 10 ns needs only a few kohm
+XS1PP rap p1b vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well on vocm keeps overdrive at ss_cold
+XS1NN ran p1 vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1PN ran p1b vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Refresh in p1, inner plates to vbn
+XS2NP rbp p1 vbn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn near 0.77 V leaves about 0.2 V of drive at ss_cold
+XS2PP rbp p1b vbn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2NN rbn p1 vbn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2PN rbn p1b vbn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Share in p2, outer plates to the outputs
+XS3NP rap p2 outp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate passes 0.6 to 1.2 V
+XS3PP rap p2b outp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3NN ran p2 outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3PN ran p2b outn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Share in p2, inner plates to vcmfb
+XS4NP rbp p2 vcmfb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4PP rbp p2b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4NN rbn p2 vcmfb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4PN rbn p2b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Start switch and half-size dummy
+XSSN vcmfb init vbn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets vcmfb to vbn while the sequencer is held in reset
+XSSP vcmfb initb vbn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN vcmfb initb vcmfb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy takes back the start switch's channel charge
+XSDP vcmfb init vcmfb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Estimated wiring
+Cw1 vcmfb vss 10f
+Cw2 rap vss 5f
+Cw3 ran vss 5f
+Cw4 rbp vss 5f
+Cw5 rbn vss 5f
+.ends cmfb

@@ -1,0 +1,13 @@
+* HUTIN column neuron
+
+.subckt hutin vdd vss clk rst_n iref vcmi vocm vthp vthn colp coln integ fire outp outn
+Xbias vdd vss iref vbp vbpc vbnc vbn bias
+
+* Current sunk from colp raises outp, so colp goes to the inverting input
+Xota vdd vss coln colp outp outn vcmfb vbp vbpc vbnc vbn ota
+Xcmfb vdd vss outp outn vocm vbn vcmfb p1 p1b p2 p2b inits initsb cmfb
+Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd vss integrator
+Xcmp vdd vss outp outn vthp vthn clkc cmp cmpb comparator
+Xphases vdd vss rst integs strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integ phases
+Xseq vdd vss clk rst_n cmp rst integs strobe init fire sequencer
+.ends hutin

@@ -1,0 +1,40 @@
+* PMOS-input folded-cascode OTA
+
+.subckt ota vdd vss inp inn outp outn vcmfb vbp vbpc vbnc vbn
+
+* Tail
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=256 L=1 nf=40 ad=38.4 as=38.4 pd=301 ps=301 $ 500 uA at gm/ID 8 (1.96 uA/um at tt), vdsat 0.22 V
+
+* Input pair, body on the tail so that the threshold does not rise with the source
+XMP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ 250 uA at gm/ID 7 at ss_hot (2.8 uA/um), 1.75 mS
+XMP2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ 48 um2 for 2.2 mV pair sigma
+
+* Sinks on vbn
+XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=10 ad=10.2 as=10.2 pd=84 ps=84 $ 70% of 500 uA at gm/ID 9 (5.5 uA/um)
+XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=10 ad=10.2 as=10.2 pd=84 ps=84
+
+* Sinks on vcmfb
+XMN3 foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=4 ad=4.35 as=4.35 pd=36 ps=36 $ 30% share sets the common-mode loop gain
+XMN4 foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=4 ad=4.35 as=4.35 pd=36 ps=36
+
+* NMOS cascodes
+XMN5 outp vbnc foldn vss sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=4 ad=6.38 as=6.38 pd=53 ps=53 $ 250 uA at gm/ID 12 (5.66 uA/um), folding pole near 1.6 GHz
+XMN6 outn vbnc foldp vss sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=4 ad=6.38 as=6.38 pd=53 ps=53
+
+* PMOS cascodes
+XMP5 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 W=114 L=0.5 nf=8 ad=16.5 as=16.5 pd=135 ps=135 $ 250 uA at gm/ID 10 (2.2 uA/um), vdsat 0.18 V
+XMP6 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 W=114 L=0.5 nf=8 ad=16.5 as=16.5 pd=135 ps=135
+
+* Top sources
+XMP3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=20 ad=18.6 as=18.6 pd=154 ps=154 $ 250 uA at gm/ID 8, 128 um2 for matching
+XMP4 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=20 ad=18.6 as=18.6 pd=154 ps=154
+
+* Estimated wiring
+Cw1 foldn vss 15f
+Cw2 foldp vss 15f
+Cw3 outp vss 10f
+Cw4 outn vss 10f
+Cw5 tail vss 10f
+Cw6 inp vss 5f
+Cw7 inn vss 5f
+.ends ota

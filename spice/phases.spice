@@ -1,0 +1,75 @@
+* Switch phase drivers
+
+.subckt phases vdd vss rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw
+
+* Input-plate release
+XM1N rstn rst vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM1P rstn rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM2N rsti rstn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light load, two 3 um switch gates
+XM2P rsti rstn vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM3N rstib rsti vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummies turn on as the switches turn off
+XM3P rstib rsti vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* Output-plate release, only after rsti has fallen
+XM4NA rsonor rst vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM4NB rsonor rsti vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM4PA rsos rst vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4 $ series pair at twice the inverter width
+XM4PB rsonor rsti rsos vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM5N rsto1 rsonor vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM5P rsto1 rsonor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM6N rstob rsto1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 120 um of PMOS switch gate, about 0.2 pF
+XM6P rstob rsto1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XM7N rsto rstob vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 60 um of NMOS switch gate
+XM7P rsto rstob vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* Non-overlapping CMFB phases
+XM8NA p1nor rstn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM8NB p1nor p2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM8PA p1s rstn vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM8PB p1nor p2 p1s vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM9N p1b p1nor vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM9P p1b p1nor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM10N p1 p1b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM10P p1 p1b vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM11NA p2nor rst vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM11NB p2nor p1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM11PA p2s rst vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM11PB p2nor p1 p2s vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM12N p2b p2nor vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM12P p2b p2nor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM13N p2 p2b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM13P p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* Comparator clock
+XM14N strobeb strobe vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM14P strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM15N clkc strobeb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edge into the comparator tail and reset devices
+XM15P clkc strobeb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Start switch drive
+XM16N initsb init vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM16P initsb init vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM17N inits initsb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM17P inits initsb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* Word-line enable, only after rsti has fallen
+XM18N integb integ vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM18P integb integ vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM19NA wlnor integb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM19NB wlnor rsti vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM19PA wls integb vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM19PB wlnor rsti wls vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM20N wlb wlnor vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM20P wlb wlnor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM21N integw wlb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ word lines of 16 cells and their wire
+XM21P integw wlb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Estimated wiring
+Cw1 rsti vss 5f
+Cw2 rsto vss 10f
+Cw3 rstob vss 10f
+Cw4 p1 vss 5f
+Cw5 p2 vss 5f
+Cw6 clkc vss 10f
+Cw7 integw vss 10f
+.ends phases
