@@ -39,24 +39,30 @@ XCN8 fn wn8 sn8 vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XSN8 sn8 integw_far vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cell bias reference, 3.6 uA from the bench
-XCREF vcell vcell vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCREF vcell vcell sref vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCREFS sref vdd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the word-line switch
 
 * Packet cells, 200 uA per side for 2 ns
-XKP fp vpacket kp vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=49 ps=49 $ 200 uA at gm/ID 10, vdsat near 0.15 V
-XKSP kp pktp_far vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=2.9 pd=24.6 ps=24.6
-XKN fn vpacket kn vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=49 ps=49
-XKSN kn pktn_far vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=2.9 pd=24.6 ps=24.6
-XKREF vpacket vpacket vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/20 of a packet cell
+XKP fp vpacket kp vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=16 ad=23.2 as=23.2 pd=194 ps=194 $ 200 uA at gm/ID near 18, saturated with colp at 0.2 V
+XKSP kp pktp_far vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=11.6 pd=98 ps=98
+XKN fn vpacket kn vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=16 ad=23.2 as=23.2 pd=194 ps=194
+XKSN kn pktn_far vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=11.6 pd=98 ps=98
+XKREF vpacket vpacket kref vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1/20 of a packet cell
+XKREFS kref vdd vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/20 of a packet switch
+
+* Bench reference bypass
+Ccell vcell vss 10p
+Cpacket vpacket vss 20p
 
 * Packet switch drivers
 XDP1N pktpb pktp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP1P pktpb pktp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP2N pktp_far pktpb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDP2P pktp_far pktpb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDP2N pktp_far pktpb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDP2P pktp_far pktpb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XDN1N pktnb pktn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDN1P pktnb pktn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2N pktn_far pktnb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN2P pktn_far pktnb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDN2N pktn_far pktnb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDN2P pktn_far pktnb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * Word line, 0.2 kohm and 50 fF
 Rwl integw integw_far 200

@@ -34,8 +34,9 @@ rclk clks clk 200
 
 * inputs through 1 kohm, the preset source pushes the first decision to {preset_name}
 vinp inpa 0 dc {vocm}
-vpre inps inpa PWL(0 {preset} 30n {preset} 30.1n 0)
-vinn inns 0 dc {vocm}
+vprep inps inpa PWL(0 {preset} 30n {preset} 30.1n 0)
+vinn inna 0 dc {vocm}
+vpren inns inna PWL(0 {preset_n} 30n {preset_n} 30.1n 0)
 vthp thps 0 dc {vocm}
 vthn thns 0 dc {vocm}
 rinp inps inp 1k
@@ -61,7 +62,7 @@ TRIAL = """\
   meas tran qfirst find v(q) at=40n
   meas tran qtrial find v(q) at=46n
   let preset_ok = ({preset_check})
-  let decided = (qtrial > $half)
+  let decided = (qtrial gt $half)
   set ok = "$&preset_ok"
   set up = "$&decided"
   destroy all
@@ -142,12 +143,12 @@ def build_deck(args, points, seeds):
         section = args.section
     elif seeds:
         section = section + "_mm"
-    preset = -0.05 if args.preset == "low" else 0.05
-    preset_check = f"qfirst < {vdd / 2}" if args.preset == "low" else f"qfirst > {vdd / 2}"
+    preset = -0.025 if args.preset == "low" else 0.025
+    preset_check = f"qfirst lt {vdd / 2}" if args.preset == "low" else f"qfirst gt {vdd / 2}"
     trial = TRIAL.format(vocm=VOCM, preset_check=preset_check)
     text = DECK_HEAD.format(corner=args.corner, library=LIBRARY, section=section,
                             netlist=os.path.abspath(args.netlist), vdd=vdd, temp=temp,
-                            vocm=VOCM, preset=preset, preset_name=args.preset, half=vdd / 2)
+                            vocm=VOCM, preset=preset, preset_n=-preset, preset_name=args.preset, half=vdd / 2)
     for seed in seeds or [None]:
         if seed is not None:
             text += f"echo \"sample {seed}\"\nsetseed {seed}\nreset\n"
@@ -164,7 +165,7 @@ def main():
     vths = [float(x) for x in args.vth.split(",")]
     shifts = [float(x) for x in args.cm_shift.split(",")]
     points = [(v, s) for v in vths for s in shifts]
-    workdir = args.workdir or tempfile.mkdtemp(prefix="comparator_flip_")
+    workdir = os.path.abspath(args.workdir or tempfile.mkdtemp(prefix="comparator_flip_"))
     os.makedirs(workdir, exist_ok=True)
 
     # Write and run the deck
