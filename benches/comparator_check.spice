@@ -3,6 +3,7 @@
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/comparator.spice
+.options method=gear reltol=1e-4
 
 * supply and clock
 vdd vdd 0 {vdd}

@@ -45,7 +45,7 @@ Rcal cal 0 1G
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(fire) v(integ) v(cal) i(vsp) i(vsn) i(vdd) v(xdut.rsti) v(xdut.cmp) v(xdut.clkc)
+save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) i(vsp) i(vsn) i(vdd) v(xdut.rsti) v(xdut.cmp) v(xdut.clkc)
 tran 20p 600n
 
 * Feedback capacitance from the copy
@@ -55,19 +55,6 @@ let cf_pf = cf * 1e12
 print cf_pf
 
 * Compare every frame's fire bit with its delivered charge
-let thresholds = vector(12)
-let thresholds[0] = 0.45
-let thresholds[1] = 0.03
-let thresholds[2] = -0.03
-let thresholds[3] = 0.035
-let thresholds[4] = -0.035
-let thresholds[5] = -0.45
-let thresholds[6] = 0.3
-let thresholds[7] = 0.45
-let thresholds[8] = 0.175
-let thresholds[9] = -0.175
-let thresholds[10] = -0.3
-let thresholds[11] = -0.105
 let wrong = 0
 let worst_cm = 0
 let frame = 1
@@ -81,7 +68,9 @@ while frame <= 12
   meas tran vop find v(outp) at=$&t_strobe
   meas tran von find v(outn) at=$&t_strobe
   meas tran bit find v(fire) at=$&t_read
-  let vth = thresholds[frame - 1]
+  meas tran thp find v(vthp) at=$&t_strobe
+  meas tran thn find v(vthn) at=$&t_strobe
+  let vth = thp - thn
   let vout = (qp - qn) / cf
   let expected = vout gt vth
   let fired = bit gt 0.9

@@ -33,10 +33,10 @@ Rstb strobe_src strobe 100
 Vini init_src 0 PWL(0 {vdd} 30n {vdd} 30.1n 0)
 Rini init_src init 100
 
-* Packets of 2.4 ns, colp in the second frame and coln in the third
-Vpkp pktp_src 0 PULSE(0 {vdd} 55n 0.1n 0.1n 2.3n 1)
+* Packets of 2.85 ns, colp in the second frame and coln in the third
+Vpkp pktp_src 0 PULSE(0 {vdd} 55n 0.1n 0.1n 2.75n 1)
 Rpkp pktp_src pktp 100
-Vpkn pktn_src 0 PULSE(0 {vdd} 95n 0.1n 0.1n 2.3n 1)
+Vpkn pktn_src 0 PULSE(0 {vdd} 95n 0.1n 0.1n 2.75n 1)
 Rpkn pktn_src pktn 100
 
 * Integrator and its loads
@@ -56,14 +56,16 @@ set num_threads=1
 save v(outp) v(outn) v(colp) v(coln) i(vsp) i(vsn)
 tran 10p 120n
 
-* Delivered charge and the lowest input
-meas tran qp integ i(vsp) from=54n to=60n
-meas tran qn integ i(vsn) from=94n to=100n
+* Delivered differential charge and the lowest input
+meas tran qp_positive integ i(vsp) from=50n to=75n
+meas tran qn_positive integ i(vsn) from=50n to=75n
+meas tran qp_negative integ i(vsp) from=90n to=115n
+meas tran qn_negative integ i(vsn) from=90n to=115n
 meas tran colp_low min v(colp) from=50n to=75n
 meas tran coln_low min v(coln) from=90n to=115n
-let charge_p_pc = qp * 1e12
-let charge_n_pc = qn * 1e12
-print charge_p_pc charge_n_pc colp_low coln_low
+let charge_positive_pc = (qp_positive - qn_positive) * 1e12
+let charge_negative_pc = (qp_negative - qn_negative) * 1e12
+print charge_positive_pc charge_negative_pc colp_low coln_low
 let vdiff = v(outp) - v(outn)
 write settle.raw vdiff
 .endc

@@ -8,7 +8,6 @@ Cw1 iref vss 10f
 
 * Mirrors of the reference
 XMM1 vbnc iref vdd vdd sky130_fd_pr__pfet_01v8 W=5.12 L=1 nf=1 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ 10 uA into the vbnc diode
-XMM2 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 W=25.6 L=1 nf=4 ad=3.71 as=3.71 pd=30.6 ps=30.6 $ 50 uA into the sink replica, 1/10 of a sink
 XMM5 vbpn iref vdd vdd sky130_fd_pr__pfet_01v8 W=5.12 L=1 nf=1 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ 10 uA into the NMOS diode
 XMM4 vbpn vbpn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS diode at gm/ID 9 (5.5 uA/um)
 XMM3 vbpc vbpn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA out of the vbpc diode
@@ -20,6 +19,10 @@ XMV vbps vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5.12 L=1 nf=1 ad=1.48 as=1.48 pd=
 XMVC vbp vbpc vbps vdd sky130_fd_pr__pfet_01v8 W=4.56 L=0.5 nf=1 ad=1.32 as=1.32 pd=9.7 ps=9.7 $ 1/25 of an OTA cascode, so XMV sees the top sources' Vsd
 Cw5 vbp vss 20f
 
+* Sink replica feed, built as a top source so that the ratio alone sets the balance
+XMS vbns vbp vdd vdd sky130_fd_pr__pfet_01v8 W=25.6 L=1 nf=5 ad=3.71 as=3.71 pd=31.4 ps=31.4 $ 5 bias units, 50 uA, 1/10 of a sink
+XMSC vbn vbpc vbns vdd sky130_fd_pr__pfet_01v8 W=22.8 L=0.5 nf=2 ad=3.31 as=3.31 pd=27 ps=27 $ 1/5 of an OTA cascode, so XMS sees the top sources' Vsd
+
 * PMOS cascode gate
 XMC4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode leaves about 0.3 V across the top sources
 Cw3 vbpc vss 10f
@@ -30,6 +33,6 @@ Cw2 vbnc vss 10f
 
 * Sink and cascode replica
 XMC2 vbn vbnc nrs vss sky130_fd_pr__nfet_01v8 W=8.8 L=0.5 nf=1 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ 1/5 of an OTA cascode at 1/5 of its current
-XMC3 nrs vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6 $ 1/10 of a sink at 1/10 of its current, 10 um2 for 1.1 mV
+XMC3 nrs vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6 $ 2 of the sinks' 20 fingers of 5 um, 10 um2 for 1.1 mV
 Cw6 vbn vss 10f
 .ends bias

@@ -3,19 +3,19 @@
 .subckt ota vdd vss inp inn outp outn vcmfb vbp vbpc vbnc vbn
 
 * Tail
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=256 L=1 nf=40 ad=38.4 as=38.4 pd=301 ps=301 $ 500 uA at gm/ID 8 (1.96 uA/um at tt), vdsat 0.22 V
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=245.76 L=1 nf=48 ad=36.9 as=36.9 pd=295 ps=295 $ 48 bias units, because the tail sits at 0.8 V of Vsd against the unit's 0.26 V and runs 4% high
 
 * Input pair, body on the tail so that the threshold does not rise with the source
 XMP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ 250 uA at gm/ID 7 at ss_hot (2.8 uA/um), 1.75 mS
 XMP2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ 48 um2 for 2.2 mV pair sigma
 
 * Sinks on vbn
-XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=10 ad=10.2 as=10.2 pd=84 ps=84 $ 70% of 500 uA at gm/ID 9 (5.5 uA/um)
-XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=10 ad=10.2 as=10.2 pd=84 ps=84
+XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=14 ad=10.2 as=10.2 pd=88 ps=88 $ 14 of 20 fingers of 5 um, 500 uA in all at gm/ID 9 (5.5 uA/um)
+XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=14 ad=10.2 as=10.2 pd=88 ps=88
 
 * Sinks on vcmfb
-XMN3 foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=4 ad=4.35 as=4.35 pd=36 ps=36 $ 30% share sets the common-mode loop gain
-XMN4 foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=4 ad=4.35 as=4.35 pd=36 ps=36
+XMN3 foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=6 ad=4.35 as=4.35 pd=38 ps=38 $ 6 of 20 fingers set the common-mode loop gain
+XMN4 foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=6 ad=4.35 as=4.35 pd=38 ps=38
 
 * NMOS cascodes
 XMN5 outp vbnc foldn vss sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=4 ad=6.38 as=6.38 pd=53 ps=53 $ 250 uA at gm/ID 12 (5.66 uA/um), folding pole near 1.6 GHz
@@ -26,8 +26,8 @@ XMP5 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 W=114 L=0.5 nf=8 ad=16.5 as=16.5
 XMP6 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 W=114 L=0.5 nf=8 ad=16.5 as=16.5 pd=135 ps=135
 
 * Top sources
-XMP3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=20 ad=18.6 as=18.6 pd=154 ps=154 $ 250 uA at gm/ID 8, 128 um2 for matching
-XMP4 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=20 ad=18.6 as=18.6 pd=154 ps=154
+XMP3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=25 ad=18.6 as=18.6 pd=159 ps=159 $ 25 bias units, 250 uA at gm/ID 8, 128 um2 for matching
+XMP4 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=25 ad=18.6 as=18.6 pd=159 ps=159
 
 * Estimated wiring
 Cw1 foldn vss 15f

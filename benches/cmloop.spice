@@ -1,0 +1,90 @@
+HUTIN common-mode loop gain in integration
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ota.spice
+.include $ROOT/spice/cmfb.spice
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/comparator.spice
+.include $ROOT/benches/column.spice
+
+* Supplies and references
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+Iref iref 0 10u
+Vcmi vcmi 0 0.4
+Vocm vocm 0 0.9
+Vthp thp 0 0.9
+Vthn thn 0 0.9
+Icell vddc vcell 3.6u
+Ipacket vddc vpacket 10u
+
+* Hold integration, reset switches open and the CMFB in p2
+Vrsti rsti 0 0
+Vrstib rstib 0 {vdd}
+Vrsto rsto 0 0
+Vrstob rstob 0 {vdd}
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp2b p2b 0 0
+Vinit init 0 0
+Vinitb initb 0 {vdd}
+Vclk clk 0 0
+
+* Integrator and its loads, word lines and packets off
+Xbias vdd 0 iref vbp vbpc vbnc vbn bias
+Xota vdd 0 coln colp outp outn vcmfb_ota vbp vbpc vbnc vbn ota
+Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p2 p2b init initb cmfb
+Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd 0 integrator
+Xcmp vdd 0 outp outn thp thn clk q qb comparator
+Xcolumn colp coln 0 vddc 0 vcell vpacket 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
+
+* Break between the CMFB capacitors and the OTA's vcmfb gates
+Vinj vcmfb_ota vcmfb dc 0 ac 1
+Iinj 0 vcmfb_ota dc 0 ac 0
+
+* Close the DC loops through 1 GH, open over the whole sweep
+* vcmfb sits at vbn plus the output common-mode error, where the refreshed CMFB holds it at DC.
+Bcm cmset 0 V = v(vbn) + 0.5 * (v(outp) + v(outn)) - v(vocm)
+Lcm cmset vcmfb 1G
+Vshp outp fbp 0.5
+Lfbp fbp colp 1G
+Vshn outn fbn 0.5
+Lfbn fbn coln 1G
+
+* Pull qb up, since with the clock low the operating point finds the latch balanced
+Rqb qb vdd 1meg
+
+.control
+set num_threads=1
+
+* Check the operating point
+op
+let vout_cm = 0.5 * (v(outp) + v(outn))
+let op_vocm_error_mv = 1e3 * (vout_cm - v(vocm))
+let op_colp_error_mv = 1e3 * (v(colp) - v(vcmi))
+let op_vcmfb_v = v(vcmfb)
+let op_vbn_v = v(vbn)
+
+* Refer the offset through the unity DC feedback, within 1/A0
+let offset_mv = 1e3 * (v(outp) - v(outn))
+print op_vocm_error_mv op_colp_error_mv offset_mv op_vcmfb_v op_vbn_v
+let op_bad = (abs(op_vocm_error_mv) gt 10) or (abs(op_colp_error_mv) gt 10)
+
+* Stop with an error on a wrong operating point, so the run is void
+if op_bad
+  echo "operating point more than 10 mV from vocm or vcmi"
+  print operating_point_outside_10mv
+else
+
+  * Inject voltage, then current
+  ac dec 50 10k 10g
+  write cmloop.raw v(vcmfb_ota) v(vcmfb) v(outp) v(outn) i(vinj)
+  set appendwrite
+  alter vinj acmag=0
+  alter iinj acmag=1
+  ac dec 50 10k 10g
+  write cmloop.raw v(vcmfb_ota) v(vcmfb) v(outp) v(outn) i(vinj)
+end
+.endc
+.end

@@ -1,0 +1,122 @@
+HUTIN output noise in the settle phase
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ota.spice
+.include $ROOT/spice/cmfb.spice
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/phases.spice
+.include $ROOT/benches/column.spice
+
+* Supplies and references
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+Iref iref 0 10u
+Vcmi_src vcmi_src 0 0.4
+Rcmi vcmi_src vcmi 100
+Ccmi vcmi 0 10p
+Vocm_src vocm_src 0 0.9
+Rocm vocm_src vocm 100
+Cocm vocm 0 10p
+Vthp_src vthp_src 0 0.9
+Rthp vthp_src vthp 1k
+Cthp vthp 0 1p
+Vthn_src vthn_src 0 0.9
+Rthn vthn_src vthn 1k
+Cthn vthn 0 1p
+Icell vddc vcell 3.6u
+Ipacket vddc vpacket 10u
+
+* Phase inputs held in the settle phase, the strobe rising at 1 ns for the timing run
+Vrst rst_src 0 0
+Rrst rst_src rst 100
+Vinteg integ_src 0 0
+Rinteg integ_src integ 100
+Vinit init_src 0 0
+Rinit init_src init 100
+Vstrobe strobe_src 0 PULSE(0 {vdd} 1n 100p 100p 5n 10n)
+Rstrobe strobe_src strobe 100
+
+* Blocks wired as in the neuron
+Xbias vdd 0 iref vbp vbpc vbnc vbn bias
+Xota vdd 0 coln colp outp outn vcmfb vbp vbpc vbnc vbn ota
+Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p2 p2b inits initsb cmfb
+Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd 0 integrator
+Xcmp vdd 0 outp outn vthp vthn clkc cmp cmpb comparator
+Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw phases
+Xcolumn colp coln integw vddc 0 vcell vpacket 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
+Cq cmp 0 5f
+Cqb cmpb 0 5f
+
+* Pull cmpb up, since the SR latch holds in reset and the operating point finds it balanced
+Rqb cmpb vdd 1meg
+
+* DC loops, open above a few hertz
+* The 1 GH inductors resonate with the picofarads near 10 Hz, far below the noise band.
+Lfbp outp fbp 1G
+Vlsp fbp colp 0.5
+Lfbn outn fbn 1G
+Vlsn fbn coln 0.5
+Ecm cmsrc 0 vol = 'v(vbn) + (v(outp) + v(outn)) / 2 - v(vocm)'
+Lcm cmsrc vcmfb 1G
+
+* Differential test current, 1 A into colp and out of coln
+Iinj coln colp dc 0 ac 1
+
+* Comparator input stage copy, drains at vdd as at the start of evaluation
+* The sizes are those of XMT and XM1 to XM4 in the comparator, and the post script checks them.
+Vcin cin 0 dc 0 ac 1
+Ecinp cinp 0 vol = '0.9 + v(cin) / 2'
+Ecinn cinn 0 vol = '0.9 - v(cin) / 2'
+Vcth cth 0 0.9
+Vcclk cclk 0 {vdd}
+Vcxp vdd cxp 0
+Vcxn vdd cxn 0
+XRT ctail cclk 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR1 cxp cinp ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR2 cxn cinn ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR3 cxn cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR4 cxp cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Hcxp chp 0 Vcxp 1k
+Hcxn chn 0 Vcxn 1k
+
+* Temperature probe
+Rtemp vdd 0 1G
+
+.control
+set num_threads=1
+* Operating point
+op
+let temp_c = @rtemp[temp]
+let vout_mv = 1e3 * (v(outp) - v(outn))
+let vocm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vocm))
+let tail_ua = 1e6 * (i(vcxp) + i(vcxn))
+print temp_c v(outp) v(outn) v(colp) v(coln) v(vcmfb) v(vbn) v(p2) v(rsti) v(rsto) v(integw) vout_mv vocm_error_mv v(ctail) tail_ua
+write noise.raw
+set appendwrite
+
+* Integrator gain for Cf
+ac dec 10 10k 1meg
+write noise.raw v(outp) v(outn)
+
+* Differential output noise
+noise v(outp,outn) Iinj dec 20 100k 100g
+setplot noise1
+write noise.raw onoise_spectrum
+
+* Comparator input stage noise
+noise v(chp,chn) Vcin dec 50 100k 100g
+setplot noise3
+write noise.raw inoise_spectrum
+
+* Comparator integration time
+* Shrink the loop inductors first, since 1 GH stalls the time step at ss_cold, and 1 mH is still open over 3 ns.
+alter lfbp = 1m
+alter lfbn = 1m
+alter lcm = 1m
+option noinit
+save v(vdd) v(strobe) v(clkc) v(outp) v(outn) v(xcmp.lp) v(xcmp.ln) v(xcmp.xp) v(xcmp.xn)
+tran 1p 3n
+write noise.raw v(strobe) v(clkc) v(xcmp.lp) v(xcmp.ln) v(xcmp.xp) v(xcmp.xn) v(vdd)
+.endc
+.end

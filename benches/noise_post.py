@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Noise and supply rejection figures."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from hutin import measure, raw  # noqa: E402
+from hutin.measure import MeasureError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+# Band: each frame's reset clears what lies below 1/(2 pi 40 ns), and the comparator's evaluation window of about 0.2 ns averages away what lies above 10 GHz
+F_LOW = 1 / (2 * math.pi * 40e-9)
+F_HIGH = 10e9
+
+# Integrator gain
+CF_FREQUENCY = 100e3
+CF_FLATNESS = 0.01
+
+# Operating point bounds, which catch a loop at a rail and pass the CMFB's own error
+CM_LIMIT = 0.15
+OFFSET_LIMIT = 20e-3
+SWEEP_SPAN = 0.05
+SWEEP_TOLERANCE = 1e-3
+
+# Evaluation window ends when the latch nodes have fallen this far below vdd
+LATCH_DROP = 0.05
+
+# Comparator input stage and its copy in the noise deck
+STAGE_COPY = {"XRT": "XMT", "XR1": "XM1", "XR2": "XM2", "XR3": "XM3", "XR4": "XM4"}
+
+NOTE = (
+    "note: output_noise_mvrms is an estimate from .noise at the operating point of the settle phase, "
+    "since ngspice has no periodic noise analysis and its devices are silent in transient"
+)
+
+
+def _plot(plots, name, vector=None):
+    found = [p for p in plots if p.name == name and (vector is None or vector in p.vectors)]
+    what = f"plot '{name}'" + (f" with '{vector}'" if vector else "")
+    if not found:
+        raise MeasureError(f"the raw file has no {what}")
+    if len(found) > 1:
+        raise MeasureError(f"the raw file has {len(found)} of {what}")
+    return found[0]
+
+
+def _point(plot, name):
+    values = np.asarray(plot.get(name))
+    if values.size != 1:
+        raise MeasureError(f"'{name}' in plot '{plot.name}' has {values.size} points, not one")
+    return float(np.real(values[0]))
+
+
+def _check_outputs(vout, vcm_error, where):
+    if abs(vcm_error) > CM_LIMIT:
+        raise MeasureError(
+            f"output common mode is {1e3 * vcm_error:+.2f} mV from vocm {where}, "
+            f"beyond {1e3 * CM_LIMIT:g} mV"
+        )
+    if abs(vout) > OFFSET_LIMIT:
+        raise MeasureError(
+            f"differential output is {1e3 * vout:+.2f} mV {where}, beyond {1e3 * OFFSET_LIMIT:g} mV"
+        )
+
+
+def _check_settle_phase(op):
+    vdd = _point(op, "v(vdd)")
+    if _point(op, "v(p2)") < 0.9 * vdd:
+        raise MeasureError("p2 is not high, so the CMFB is not in its integration phase")
+    for switch in ("v(rsti)", "v(rsto)", "v(integw)"):
+        if _point(op, switch) > 0.1 * vdd:
+            raise MeasureError(f"{switch} is not low in the settle phase")
+    outp, outn = _point(op, "v(outp)"), _point(op, "v(outn)")
+    _check_outputs(outp - outn, (outp + outn) / 2 - _point(op, "v(vocm)"), "at the operating point")
+
+
+def feedback_capacitance(ac):
+    """Cf from the differential output for 1 A into colp and out of coln."""
+    freq = np.asarray(ac.get("frequency"), dtype=float)
+    vout = np.asarray(ac.get("v(outp)")) - np.asarray(ac.get("v(outn)"))
+    if np.any(vout == 0):
+        raise MeasureError("the differential output is zero at some AC points")
+
+    # Check that the output falls for current into colp, as an integrator's does
+    phase = np.degrees(np.angle(vout))
+    if np.any(phase < 45) or np.any(phase > 135):
+        raise MeasureError(
+            f"differential output phase spans {phase.min():.1f} to {phase.max():.1f} deg, "
+            "not near +90 (inputs or outputs swapped)"
+        )
+    capacitance = 2 / (2 * math.pi * freq * np.abs(vout))
+    spread = np.ptp(capacitance) / np.median(capacitance)
+    if spread > CF_FLATNESS:
+        raise MeasureError(f"Cf varies by {100 * spread:.2f}% over the AC sweep, so the integrator is not integrating")
+    if not freq[0] <= CF_FREQUENCY <= freq[-1]:
+        raise MeasureError(f"the AC sweep does not reach {CF_FREQUENCY:g} Hz")
+    return float(np.exp(np.interp(math.log(CF_FREQUENCY), np.log(freq), np.log(capacitance))))
+
+
+def _first_crossing(t, v, level, rising, start):
+    for i in range(np.searchsorted(t, start), t.size - 1):
+        low, high = (v[i], v[i + 1]) if rising else (-v[i], -v[i + 1])
+        edge = level if rising else -level
+        if low < edge <= high:
+            return float(t[i] + (edge - low) / (high - low) * (t[i + 1] - t[i]))
+    return None
+
+
+def evaluation_window(tran):
+    """Time from the comparator clock's rise to the latch nodes leaving vdd."""
+    t = np.asarray(tran.get("time"), dtype=float)
+    vdd = np.asarray(tran.get("v(vdd)"), dtype=float)
+    clock = np.asarray(tran.get("v(clkc)"), dtype=float)
+    latch = (np.asarray(tran.get("v(xcmp.lp)")) + np.asarray(tran.get("v(xcmp.ln)"))) / 2
+    half = float(vdd[0]) / 2
+    level = float(vdd[0]) - LATCH_DROP
+
+    t_clock = _first_crossing(t, clock, half, True, t[0])
+    if t_clock is None:
+        raise MeasureError("the comparator clock never rises through vdd/2")
+    if np.interp(t_clock, t, latch) < level:
+        raise MeasureError("the latch nodes are not precharged when the comparator clock rises")
+    t_latch = _first_crossing(t, latch, level, False, t_clock)
+    if t_latch is None:
+        raise MeasureError(f"the latch nodes never fall {1e3 * LATCH_DROP:g} mV below vdd")
+    return t_latch - t_clock
+
+
+def noise_figures(plots):
+    """Parts of the differential output noise and their sum, in volts rms."""
+    op = _plot(plots, "Operating Point")
+    _check_settle_phase(op)
+    kelvin = _point(op, "temp_c") + ZERO_CELSIUS
+    if kelvin <= 0:
+        raise MeasureError(f"temperature {kelvin:g} K is not positive")
+
+    # Integrator output noise over the band
+    spectrum = _plot(plots, "Noise Spectral Density Curves", "onoise_spectrum")
+    freq = spectrum.get("frequency")
+    density = spectrum.get("onoise_spectrum")
+    integrator = measure.integrated_noise(freq, density, F_LOW, F_HIGH)
+    below = measure.integrated_noise(freq, density, freq[0], F_LOW) if freq[0] < F_LOW else 0.0
+
+    # Reset kT/C of both feedback capacitors
+    cf = feedback_capacitance(_plot(plots, "AC Analysis"))
+    reset = math.sqrt(2 * BOLTZMANN * kelvin / cf)
+
+    # Integrate the stage's input noise over 1/(2 T), the noise bandwidth of a window of length T
+    window = evaluation_window(_plot(plots, "Transient Analysis"))
+    stage = _plot(plots, "Noise Spectral Density Curves", "inoise_spectrum")
+    comparator = measure.integrated_noise(
+        stage.get("frequency"), stage.get("inoise_spectrum"), F_LOW, 1 / (2 * window)
+    )
+
+    total = math.sqrt(integrator**2 + reset**2 + comparator**2)
+    return {
+        "cf_pf": cf * 1e12,
+        "evaluation_window_ps": window * 1e12,
+        "integrator_noise_mvrms": integrator * 1e3,
+        "integrator_noise_below_band_mvrms": below * 1e3,
+        "reset_ktc_mvrms": reset * 1e3,
+        "comparator_noise_mvrms": comparator * 1e3,
+        "output_noise_mvrms": total * 1e3,
+    }
+
+
+def psrr_figures(plots):
+    """DC supply gain of the differential output and the rejection in unity gain."""
+    op = _plot(plots, "Operating Point")
+    vdd = _point(op, "v(vdd)")
+    outp, outn, vocm = (_point(op, name) for name in ("v(outp)", "v(outn)", "v(vocm)"))
+    _check_outputs(outp - outn, (outp + outn) / 2 - vocm, "at the operating point")
+
+    # Check the sweep and the loop over it
+    sweep = _plot(plots, "DC transfer characteristic")
+    supply = np.asarray(sweep.get(sweep.scale), dtype=float)
+    for end, expected in ((supply.min(), vdd - SWEEP_SPAN), (supply.max(), vdd + SWEEP_SPAN)):
+        if abs(end - expected) > SWEEP_TOLERANCE:
+            raise MeasureError(f"the supply sweep ends at {end:g} V, not {expected:g} V")
+    swept_p, swept_n = (np.asarray(sweep.get(name), dtype=float) for name in ("v(outp)", "v(outn)"))
+    vout = swept_p - swept_n
+    for i in range(supply.size):
+        cm_error = (swept_p[i] + swept_n[i]) / 2 - float(np.asarray(sweep.get("v(vocm)"))[i])
+        _check_outputs(vout[i], cm_error, f"at vdd = {supply[i]:.3f} V")
+
+    slope = measure.supply_gain(supply, vout)
+    return {
+        "vout_mv": 1e3 * (outp - outn),
+        "vocm_error_mv": 1e3 * ((outp + outn) / 2 - vocm),
+        "supply_gain": slope,
+        "psrr_db": measure.supply_rejection_db(1, slope),
+    }
+
+
+def _devices(path, names):
+    devices = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] in names:
+            if len(fields) < 6:
+                raise MeasureError(f"{path}: unparsed device line '{line.strip()}'")
+            devices[fields[0]] = [fields[5].lower()] + sorted(field.lower() for field in fields[6:])
+    missing = sorted(set(names) - set(devices))
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    return devices
+
+
+def check_stage_copy(deck, cell):
+    """Fail when the noise deck's input stage copy differs from the comparator."""
+    copies = _devices(deck, STAGE_COPY)
+    originals = _devices(cell, STAGE_COPY.values())
+    for copy, original in STAGE_COPY.items():
+        if copies[copy] != originals[original]:
+            raise MeasureError(
+                f"{copy} in {deck.name} is '{' '.join(copies[copy])}', "
+                f"but {original} in {cell.name} is '{' '.join(originals[original])}'"
+            )
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("noise", "psrr"):
+        print("usage: noise_post.py noise|psrr", file=sys.stderr)
+        return 2
+    mode = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    path = pathlib.Path(folder) / f"{mode}.raw"
+    print(f"reading {path}")
+    try:
+        plots = raw.read(path)
+        if mode == "noise":
+            check_stage_copy(ROOT / "benches" / "noise.spice", ROOT / "spice" / "comparator.spice")
+            figures = noise_figures(plots)
+        else:
+            figures = psrr_figures(plots)
+    except (raw.RawError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if mode == "noise":
+        print(NOTE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
