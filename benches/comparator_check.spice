@@ -39,9 +39,12 @@ cqb qb 0 5f
 .control
 set num_threads=1
 
-* Run the frames
-tran 10p 362n 0 20p
+* Run the frames. The time step is left free because a 20 ps maximum step
+* stopped the run at clock breakpoints with a time step too small.
+tran 10p 372n
 let half = 0.5*v(vdd)[0]
+let tran_end_ns = time[length(time) - 1]*1e9
+echo "tran_end_ns = $&tran_end_ns"
 
 * Measure decision delay and supply current
 meas tran m_tpos trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=40n
@@ -51,14 +54,14 @@ let delay_pos_ns = m_tpos*1e9
 let delay_neg_ns = m_tneg*1e9
 let idd_ma = -m_iavg*1e3
 
-* Read q in the reset phase after each fixed case
-meas tran m_q3 find v(q) at=161n
-meas tran m_q4 find v(q) at=201n
-meas tran m_q5 find v(q) at=241n
-meas tran m_q6 find v(q) at=281n
-meas tran m_q7 find v(q) at=321n
-meas tran m_q8 find v(q) at=361n
-meas tran m_qb8 find v(qb) at=361n
+* Read q 10 ns into the reset phase after each fixed case
+meas tran m_q3 find v(q) at=170n
+meas tran m_q4 find v(q) at=210n
+meas tran m_q5 find v(q) at=250n
+meas tran m_q6 find v(q) at=290n
+meas tran m_q7 find v(q) at=330n
+meas tran m_q8 find v(q) at=370n
+meas tran m_qb8 find v(qb) at=370n
 let wrong = (m_q3 lt half) + (m_q4 gt half) + (m_q5 lt half) + (m_q6 gt half) + (m_q7 lt half) + (m_q8 gt half)
 let complement_error_v = abs(m_q8 + m_qb8 - 2*half)
 echo "delay_pos_ns = $&delay_pos_ns"

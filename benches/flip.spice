@@ -63,24 +63,28 @@ let thresholds[0] = -0.3
 let thresholds[1] = 0
 let thresholds[2] = 0.3
 let fixed_n = vector(3)
-let fixed_n[0] = 2.3e-9
+let fixed_n[0] = 2.6e-9
 let fixed_n[1] = 1.0e-9
 let fixed_n[2] = 0.5e-9
 let centre_p = vector(3)
-let centre_p[0] = 0.5e-9
+let centre_p[0] = 0.6e-9
 let centre_p[1] = 1.0e-9
-let centre_p[2] = 2.3e-9
+let centre_p[2] = 2.7e-9
 let worst = 0
 let case = 0
 while case lt 3
   let vth = thresholds[case]
   let width_n = fixed_n[case]
-  let low = centre_p[case] - 0.4e-9
-  let high = centre_p[case] + 0.4e-9
+  let low = centre_p[case] - 0.5e-9
+  let high = centre_p[case] + 0.5e-9
   let out_low = 0
   let out_high = 0
   let charge_low = 0
   let charge_high = 0
+  let gain_out_low = 0
+  let gain_out_high = 0
+  let gain_charge_low = 0
+  let gain_charge_high = 0
   let fired_low = 0
   let fired_high = 0
   alterparam vth = $&vth
@@ -88,7 +92,7 @@ while case lt 3
 
   * Bisect the packet width, low never fires and high always does
   let step = 0
-  while step lt 9
+  while step lt 10
     if step eq 0
       let width = low
     end
@@ -110,9 +114,13 @@ while case lt 3
     let fired = bit gt 0.9
     if step eq 0
       let fired_low = fired
+      let gain_out_low = vsettled
+      let gain_charge_low = qp - qn
     end
     if step eq 1
       let fired_high = fired
+      let gain_out_high = vsettled
+      let gain_charge_high = qp - qn
     end
     if fired
       let high = width
@@ -128,7 +136,7 @@ while case lt 3
     let step = step + 1
   end
 
-  * Refer the flip charge to the output through the measured gain
+  * Refer the flip charge to the output through the gain across the whole bracket
   if fired_low
     echo "the search bracket fires at its low end"
     print no_such_vector_bracket_low
@@ -137,7 +145,7 @@ while case lt 3
     echo "the search bracket does not fire at its high end"
     print no_such_vector_bracket_high
   end
-  let gain = (out_high - out_low) / (charge_high - charge_low)
+  let gain = (gain_out_high - gain_out_low) / (gain_charge_high - gain_charge_low)
   let flip_charge = (charge_low + charge_high) / 2
   let flip_output = (out_low + out_high) / 2
   let error = gain * flip_charge - vth

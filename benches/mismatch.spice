@@ -85,6 +85,10 @@ let out_low = 0
 let out_high = 0
 let charge_low = 0
 let charge_high = 0
+let gain_out_low = 0
+let gain_out_high = 0
+let gain_charge_low = 0
+let gain_charge_high = 0
 let vth_pins = 0
 while step lt 11
   if step eq 0
@@ -110,9 +114,13 @@ while step lt 11
   let vth_pins = thp - thn
   if step eq 0
     let fired_low = fired
+    let gain_out_low = vsettled
+    let gain_charge_low = qp - qn
   end
   if step eq 1
     let fired_high = fired
+    let gain_out_high = vsettled
+    let gain_charge_high = qp - qn
   end
   if fired
     let high = width
@@ -136,8 +144,8 @@ if fired_high eq 0
   print no_such_vector_bracket_high
 end
 
-* Refer the flip charge to the output through the measured gain
-let gain = (out_high - out_low) / (charge_high - charge_low)
+* Refer the flip charge to the output through the gain across the whole bracket
+let gain = (gain_out_high - gain_out_low) / (gain_charge_high - gain_charge_low)
 let flip_charge = (charge_low + charge_high) / 2
 let threshold_error_mv = (gain * flip_charge - vth_pins) * 1e3
 let comparator_offset_mv = ((out_low + out_high) / 2 - vth_pins) * 1e3

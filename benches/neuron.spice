@@ -85,6 +85,11 @@ while frame <= 12
   let frame = frame + 1
 end
 
+* Output left after the reset that follows the full-scale frame
+let vout_all = v(outp) - v(outn)
+meas tran residue find vout_all at=149.9n
+let reset_residue_mv = residue * 1e3
+
 * Word lines only after the input plates are free
 meas tran t_release when v(xdut.rsti)=0.9 fall=3
 meas tran t_wordline when v(integ)=0.9 rise=3
@@ -94,7 +99,7 @@ meas tran idd_avg avg i(vdd) from=100n to=580n
 let idd_ma = -idd_avg * 1e3
 let vocm_error_mv = worst_cm * 1e3
 let wrong_fires = wrong
-print wrong_fires vocm_error_mv idd_ma wordline_delay_ns
+print wrong_fires vocm_error_mv idd_ma wordline_delay_ns reset_residue_mv
 write neuron.raw v(outp) v(outn) v(fire) v(integ) v(xdut.clkc)
 .endc
 .end

@@ -63,7 +63,7 @@ Lcm cmsrc vcmfb 1G
 * Differential test current, 1 A into colp and out of coln
 Iinj coln colp dc 0 ac 1
 
-* Comparator input stage copy, drains at vdd as at the start of evaluation
+* Comparator input stage copy, drains at vdd as at the start of evaluation and a zero threshold
 * The sizes are those of XMT and XM1 to XM4 in the comparator, and the post script checks them.
 Vcin cin 0 dc 0 ac 1
 Ecinp cinp 0 vol = '0.9 + v(cin) / 2'
@@ -72,11 +72,11 @@ Vcth cth 0 0.9
 Vcclk cclk 0 {vdd}
 Vcxp vdd cxp 0
 Vcxn vdd cxn 0
-XRT ctail cclk 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1 cxp cinp ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR2 cxn cinn ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR3 cxn cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR4 cxp cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRT ctail cclk 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XR1 cxp cinp ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XR2 cxn cinn ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XR3 cxn cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XR4 cxp cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Hcxp chp 0 Vcxp 1k
 Hcxn chn 0 Vcxn 1k
 
@@ -85,6 +85,7 @@ Rtemp vdd 0 1G
 
 .control
 set num_threads=1
+
 * Operating point
 op
 let temp_c = @rtemp[temp]
@@ -109,14 +110,14 @@ noise v(chp,chn) Vcin dec 50 100k 100g
 setplot noise3
 write noise.raw inoise_spectrum
 
-* Comparator integration time
+* Comparator evaluation window
 * Shrink the loop inductors first, since 1 GH stalls the time step at ss_cold, and 1 mH is still open over 3 ns.
 alter lfbp = 1m
 alter lfbn = 1m
 alter lcm = 1m
 option noinit
-save v(vdd) v(strobe) v(clkc) v(outp) v(outn) v(xcmp.lp) v(xcmp.ln) v(xcmp.xp) v(xcmp.xn)
+save v(vdd) v(clkc) v(xcmp.lp) v(xcmp.ln)
 tran 1p 3n
-write noise.raw v(strobe) v(clkc) v(xcmp.lp) v(xcmp.ln) v(xcmp.xp) v(xcmp.xn) v(vdd)
+write noise.raw v(clkc) v(xcmp.lp) v(xcmp.ln) v(vdd)
 .endc
 .end

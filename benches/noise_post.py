@@ -18,7 +18,7 @@ from hutin.measure import MeasureError  # noqa: E402
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
-# Band: each frame's reset clears what lies below 1/(2 pi 40 ns), and the comparator's evaluation window of about 0.2 ns averages away what lies above 10 GHz
+# Band: each frame's reset clears what lies below 1/(2 pi 40 ns), and the 0.2 ns comparator window averages out what lies above 10 GHz
 F_LOW = 1 / (2 * math.pi * 40e-9)
 F_HIGH = 10e9
 
@@ -101,7 +101,9 @@ def feedback_capacitance(ac):
     capacitance = 2 / (2 * math.pi * freq * np.abs(vout))
     spread = np.ptp(capacitance) / np.median(capacitance)
     if spread > CF_FLATNESS:
-        raise MeasureError(f"Cf varies by {100 * spread:.2f}% over the AC sweep, so the integrator is not integrating")
+        raise MeasureError(
+            f"Cf varies by {100 * spread:.2f}% over the AC sweep, so the integrator is not integrating"
+        )
     if not freq[0] <= CF_FREQUENCY <= freq[-1]:
         raise MeasureError(f"the AC sweep does not reach {CF_FREQUENCY:g} Hz")
     return float(np.exp(np.interp(math.log(CF_FREQUENCY), np.log(freq), np.log(capacitance))))

@@ -11,52 +11,53 @@ HUTIN start-up from a supply ramp
 .include $ROOT/spice/hutin.spice
 .include $ROOT/benches/column.spice
 
-* Supply ramped from 0 in 0.2 us, references and threshold at their levels
+* Supply and reference currents ramped from 0 in 0.2 us, voltage references at their levels
 Vdd vdd 0 PWL(0 0 200n {vdd})
-Iref iref 0 10u
+Iref iref 0 PWL(0 0 200n 10u)
 Vcmi_src vcmi_src 0 0.4
 Rcmi vcmi_src vcmi 100
 Ccmi vcmi 0 10p
 Vocm_src vocm_src 0 0.9
 Rocm vocm_src vocm 100
 Cocm vocm 0 10p
-Vthp_src vthp_src 0 0.9
+* Threshold of 0 V in even frames and +0.45 V in odd frames, frame 0 at 310 ns
+Vthp_src vthp_src 0 PWL(0 0.9 352n 0.9 352.2n 1.125 392n 1.125 392.2n 0.9 432n 0.9 432.2n 1.125 472n 1.125 472.2n 0.9 512n 0.9 512.2n 1.125 552n 1.125 552.2n 0.9 592n 0.9 592.2n 1.125 632n 1.125 632.2n 0.9 672n 0.9 672.2n 1.125 712n 1.125 712.2n 0.9 752n 0.9 752.2n 1.125 792n 1.125 792.2n 0.9 832n 0.9 832.2n 1.125 872n 1.125 872.2n 0.9 912n 0.9 912.2n 1.125 952n 1.125 952.2n 0.9 992n 0.9 992.2n 1.125)
 Rthp vthp_src vthp 1k
 Cthp vthp 0 1p
-Vthn_src vthn_src 0 0.9
+Vthn_src vthn_src 0 PWL(0 0.9 352n 0.9 352.2n 0.675 392n 0.675 392.2n 0.9 432n 0.9 432.2n 0.675 472n 0.675 472.2n 0.9 512n 0.9 512.2n 0.675 552n 0.675 552.2n 0.9 592n 0.9 592.2n 0.675 632n 0.675 632.2n 0.9 672n 0.9 672.2n 0.675 712n 0.675 712.2n 0.9 752n 0.9 752.2n 0.675 792n 0.675 792.2n 0.9 832n 0.9 832.2n 0.675 872n 0.675 872.2n 0.9 912n 0.9 912.2n 0.675 952n 0.675 952.2n 0.9 992n 0.9 992.2n 0.675)
 Rthn vthn_src vthn 1k
 Cthn vthn 0 1p
-Icell vdd vcell 3.6u
-Ipacket vdd vpacket 10u
+Icell vdd vcell PWL(0 0 200n 3.6u)
+Ipacket vdd vpacket PWL(0 0 200n 10u)
 
-* Clock following the supply, reset released 0.1 us after the ramp
-Vclk_unit clk_unit 0 PULSE(0 1 0 100p 100p 2.4n 5n)
-Bclk clk_src 0 V = v(vdd) * v(clk_unit)
+* Clock from the end of the ramp, reset released 0.1 us later
+Vclk clk_src 0 PULSE(0 {vdd} 200n 100p 100p 2.4n 5n)
 Rclk clk_src clk 100
-Brstn rstn_src 0 V = v(vdd) * pwl(time, 0, 0, 302.5n, 0, 302.6n, 1, 1, 1)
+Vrstn rstn_src 0 PWL(0 0 302.5n 0 302.6n {vdd})
 Rrstn rstn_src rst_n 100
 
-* Four cells on colp in even frames and on coln in odd frames, frame 0 at 310 ns
-Vodd odd 0 PULSE(0 1 352n 0.2n 0.2n 39.8n 80n)
-Beven_gate even_gate 0 V = v(vcell) * (1 - v(odd))
-Bodd_gate odd_gate 0 V = v(vcell) * v(odd)
-Reven even_gate wp 1k
-Rodd odd_gate wn 1k
+* Four cells on colp in every frame
 
 * Neuron and column
 Xdut vdd 0 clk rst_n iref vcmi vocm vthp vthn colp coln integ fire outp outn hutin
 Vsp colp colp_column 0
 Vsn coln coln_column 0
-Xcolumn colp_column coln_column integ vdd 0 vcell vpacket wp wp wp wp 0 0 0 0 wn wn wn wn 0 0 0 0 0 0 column
+Xcolumn colp_column coln_column integ vdd 0 vcell vpacket vcell vcell vcell vcell 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
+
+* Feedback capacitor copy for the integrator gain
+XCcal cal 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
+Ical 0 cal PULSE(0 1u 210n 0.1n 0.1n 100n 1)
+Rcal cal 0 1G
 Cfire fire 0 5f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(fire) i(vsp) i(vsn)
+save v(outp) v(outn) v(fire) v(vthp) v(vthn) v(cal) i(vsp) i(vsn)
 tran 50p 1000n
+meas tran vcal find v(cal) at=310n
+let cf = 1e-13 / vcal
 
 * Find the first frame from which every fire bit and strobe is right
-setplot const
 let ready_frame = -1
 let frame = 15
 while frame ge 0
@@ -69,10 +70,14 @@ while frame ge 0
   meas tran vop find v(outp) at=$&t_strobe
   meas tran von find v(outn) at=$&t_strobe
   meas tran bit find v(fire) at=$&t_read
-  let expected = qp gt qn
+  meas tran thp find v(vthp) at=$&t_strobe
+  meas tran thn find v(vthn) at=$&t_strobe
+  let expected = ((qp - qn) / cf) gt (thp - thn)
   let fired = bit gt 0.9
+  let vout_charge = (qp - qn) / cf
+  let vth_pins = thp - thn
   let cm_error = abs((vop + von) / 2 - 0.9)
-  echo "frame $&frame: charge $&qp $&qn, strobe common mode error $&cm_error V, fire $&fired"
+  echo "frame $&frame: charge output $&vout_charge V, threshold $&vth_pins V, strobe common mode error $&cm_error V, fire $&fired"
   if expected ne fired
     break
   end

@@ -86,7 +86,6 @@ set dv = $hi
 set hi_ok = $ok
 set hi_up = $up
 echo "bracket {tag} lo_ok=$lo_ok lo_up=$lo_up hi_ok=$hi_ok hi_up=$hi_up"
-let step = 0
 repeat {steps}
   let mid = ($lo + $hi)/2
   set dv = "$&mid"
@@ -96,8 +95,7 @@ repeat {steps}
   else
     set lo = $dv
   end
-  if $ok
-  else
+  if $ok eq 0
     echo "preset_fail {tag}"
   end
 end
@@ -202,7 +200,7 @@ def main():
         if line.startswith("preset_fail"):
             print(line.strip())
             failures += 1
-        if re.search(r"\berror\b", line, re.IGNORECASE):
+        if re.search(r"\berror\b|too small|failed!", line, re.IGNORECASE):
             print("ngspice: " + line.strip())
             failures += 1
 

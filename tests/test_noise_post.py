@@ -204,3 +204,16 @@ def test_garbled_raw_fails(mode, tmp_path):
 def test_unset_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     assert _run("noise", ROOT, environment).returncode != 0
+
+
+def test_stage_copy_matches_comparator():
+    post.check_stage_copy(ROOT / "benches" / "noise.spice", ROOT / "spice" / "comparator.spice")
+
+
+def test_stage_copy_change_fails(tmp_path):
+    deck = tmp_path / "noise.spice"
+    text = (ROOT / "benches" / "noise.spice").read_text()
+    lines = [line.replace("W=16", "W=8") if line.startswith("XR2 ") else line for line in text.splitlines()]
+    deck.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="XR2"):
+        post.check_stage_copy(deck, ROOT / "spice" / "comparator.spice")

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Plot of the neuron's outputs and fire bits."""
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from hutin import raw  # noqa: E402
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: plot_neuron.py RAW PNG", file=sys.stderr)
+        return 2
+    source, target = sys.argv[1:]
+    print(f"plot_neuron: reading {source}")
+    plot = raw.read(source)[0]
+    time = plot.get("time") * 1e9
+    outp = plot.get("v(outp)")
+    outn = plot.get("v(outn)")
+    fire = plot.get("v(fire)")
+    clock = plot.get("v(xdut.clkc)")
+
+    # Draw the outputs above the comparator clock and the fire bit
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5),
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(time, outp, label="outp")
+    top.plot(time, outn, label="outn")
+    top.plot(time, outp - outn, label="outp - outn", color="black", linewidth=0.8)
+    top.set_ylabel("V")
+    top.legend(loc="lower left", fontsize=8, ncol=3)
+    top.grid(alpha=0.3)
+    bottom.plot(time, clock, label="comparator clock", color="grey", linewidth=0.8)
+    bottom.plot(time, fire, label="fire", color="red")
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("V")
+    bottom.legend(loc="upper left", fontsize=8)
+    bottom.grid(alpha=0.3)
+    figure.suptitle("HUTIN neuron at tt, twelve frames (schematic)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    print(f"plot_neuron: wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

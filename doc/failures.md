@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures name the bench and corner that showed them.
+
+## OTA output polarity inverted
+
+The first integrator transient (scratch deck, tt) railed its differential output at -1.67 V while colp fell to -0.08 V. Each input device drained into the folding node under its own output, so a rising inp pulled outp down and the integrator loop had positive feedback. The pair's drains were exchanged so that inp feeds the fold under outn.
+
+## Reference diode shared between two ports
+
+The bias block has iref and vbp as separate ports, but the first cut drew both from one diode node, and vbp floated. A short between two ports needs an element, so vbp now comes from its own diode (XMV), fed from the reference through one NMOS mirror.
+
+## PMOS cascode gate too low
+
+With a W=1 L=4 diode, vbpc sat near 0.06 V and the top-source drains at 1.31 V (tt), which leaves the PMOS cascodes no headroom at a 1.2 V output. The diode is now W=2 L=1.5, which puts the top-source drains at 1.42 to 1.61 V over the corners.
+
+## Output branches short of current
+
+With outputs held at 0.9 V, the OTA sank 21 uA more per side than it sourced (tt). The vbp diode worked at 1.23 V of Vsd while the top sources worked at 0.49 V, so channel-length modulation set them apart. A cascode (XMVC) now holds the reference device at the top sources' Vsd.
+
+## Output common mode 20 to 33 mV below vocm
+
+The loop bench's operating point check stopped at tt, ss_cold and ss_hot. vbn came from a replica whose 5 um fingers ran about 6% denser than the sinks' 7 um fingers, the replica's own mirror lost another 5%, and the top sources ran 7% short through narrower fingers. The 30% share of the sinks on vcmfb multiplies any such error by about three at the output. The replica is now fed from vbp through a cascode on vbpc, exactly as a top source is, every PMOS uses the 5.12 um bias unit, the sinks and the replica share 5 um fingers, and the tail is 48 units rather than 50 because its 0.8 V of Vsd makes it run 4% high. The per-side imbalance is now within 3.6 uA at every corner and the loop bench's operating point within 4.1 mV of vocm.
+
+## Packet charge leaking after the switch opened
+
+The settle bench first reported 16.7 ns at ss_hot, with an exponential tail of about 3.3 ns that bias-line bypass and wider CMFB switches did not move. The column's switches sat between each cell's source and ground, so when a switch opened, the large source node recharged through the cell and kept drawing charge from the column line. The switches now sit on the line side of the cells, and settling is 8.5 ns at ss_hot.
+
+## Comparator decision at large thresholds
+
+In the neuron bench at tt, the comparator decided 0 with 0.544 V across its inputs against a 0.45 V threshold. It also pulled the output common mode down about 40 mV at every strobe. The threshold pair's summation is not linear with 0.6 V on the inputs.
