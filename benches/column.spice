@@ -51,7 +51,7 @@ XKREFS vpacket vdd kref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1
 XKREF kref vpacket vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1/20 of a packet cell
 
 * Bench reference bypass
-Ccell vcell vss 10p
+Ccell vcell vss 1p
 Cpacket vpacket vss 20p
 
 * Packet switch drivers

@@ -3,12 +3,12 @@
 .subckt cmfb vdd vss outp outn vocm vbn vcmfb p1 p1b p2 p2b init initb
 
 * Sense capacitors
-XC1P vcmfb outp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 $ 120 fF, with C2 about 0.6 of the output common mode reaches the sinks
-XC1N vcmfb outn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC1P vcmfb outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 240 fF, so switch charge and kickback move vcmfb half as far
+XC1N vcmfb outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
 * Refresh capacitors
-XC2P rbp rap sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 $ equal to C1, so a step error halves each frame
-XC2N rbn ran sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC2P rbp rap sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ equal to C1, so a step error halves each frame
+XC2N rbn ran sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
 * Refresh in p1, outer plates to vocm
 XS1NP rap p1 vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 120 fF in 10 ns needs only a few kohm

@@ -10,12 +10,12 @@ XMP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=
 XMP2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ 48 um2 for 2.2 mV pair sigma
 
 * Sinks on vbn
-XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=14 ad=10.2 as=10.2 pd=88 ps=88 $ 14 of 20 fingers of 5 um, 500 uA in all at gm/ID 9 (5.5 uA/um)
-XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 nf=14 ad=10.2 as=10.2 pd=88 ps=88
+XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=7.25 pd=64 ps=64 $ 10 of 20 fingers of 5 um, 500 uA in all at gm/ID 9 (5.5 uA/um)
+XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=7.25 pd=64 ps=64
 
 * Sinks on vcmfb
-XMN3 foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=6 ad=4.35 as=4.35 pd=38 ps=38 $ 6 of 20 fingers set the common-mode loop gain
-XMN4 foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=6 ad=4.35 as=4.35 pd=38 ps=38
+XMN3 foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=7.25 pd=64 ps=64 $ half the sinks on vcmfb, so a replica error reaches the output only doubled
+XMN4 foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=7.25 pd=64 ps=64
 
 * NMOS cascodes
 XMN5 outp vbnc foldn vss sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=4 ad=6.38 as=6.38 pd=53 ps=53 $ 250 uA at gm/ID 12 (5.66 uA/um), folding pole near 1.6 GHz
