@@ -20,8 +20,8 @@ XMVC vbp vbpc vbps vdd sky130_fd_pr__pfet_01v8 W=4.56 L=0.5 nf=1 ad=1.32 as=1.32
 Cw5 vbp vss 20f
 
 * Sink replica feed, built as a top source so that the ratio alone sets the balance
-XMS vbns vbp vdd vdd sky130_fd_pr__pfet_01v8 W=25.6 L=1 nf=5 ad=3.71 as=3.71 pd=31.4 ps=31.4 $ 5 bias units, 50 uA, 1/10 of a sink
-XMSC vbn vbpc vbns vdd sky130_fd_pr__pfet_01v8 W=22.8 L=0.5 nf=2 ad=3.31 as=3.31 pd=27 ps=27 $ 1/5 of an OTA cascode, so XMS sees the top sources' Vsd
+XMS vbns vbp vdd vdd sky130_fd_pr__pfet_01v8 W=102.4 L=1 nf=20 ad=14.8 as=14.8 pd=125 ps=125 $ 20 bias units, 200 uA; 102 um2 keeps its share of the common-mode gap near 1 mV
+XMSC vbn vbpc vbns vdd sky130_fd_pr__pfet_01v8 W=91.2 L=0.5 nf=8 ad=13.2 as=13.2 pd=108 ps=108 $ 4/5 of an OTA cascode, so XMS sees the top sources' Vsd
 
 * PMOS cascode gate
 XMC4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode leaves about 0.3 V across the top sources
@@ -32,7 +32,7 @@ XMC1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=1 L=3.5 nf=1 ad=0.29 as=0.29 pd
 Cw2 vbnc vss 10f
 
 * Sink and cascode replica
-XMC2 vbn vbnc nrs vss sky130_fd_pr__nfet_01v8 W=8.8 L=0.5 nf=1 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ 1/5 of an OTA cascode at 1/5 of its current
-XMC3 nrs vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=1.45 pd=12.6 ps=12.6 $ 2 of the sinks' 20 fingers of 5 um, 10 um2 for 1.1 mV
+XMC2 vbn vbnc nrs vss sky130_fd_pr__nfet_01v8 W=35.2 L=0.5 nf=4 ad=5.1 as=5.1 pd=42 ps=42 $ 4/5 of an OTA cascode at 4/5 of its current
+XMC3 nrs vbn vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=8 ad=5.8 as=5.8 pd=50 ps=50 $ 8 of the sinks' 20 fingers of 5 um, 40 um2 for 0.54 mV
 Cw6 vbn vss 10f
 .ends bias

@@ -5,6 +5,7 @@ import importlib.util
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -213,7 +214,9 @@ def test_stage_copy_matches_comparator():
 def test_stage_copy_change_fails(tmp_path):
     deck = tmp_path / "noise.spice"
     text = (ROOT / "benches" / "noise.spice").read_text()
-    lines = [line.replace("W=16", "W=8") if line.startswith("XR2 ") else line for line in text.splitlines()]
+    lines = [re.sub(r"W=[0-9.]+", "W=99", line) if line.startswith("XR2 ") else line
+             for line in text.splitlines()]
+    assert lines != text.splitlines()
     deck.write_text("\n".join(lines))
     with pytest.raises(MeasureError, match="XR2"):
         post.check_stage_copy(deck, ROOT / "spice" / "comparator.spice")

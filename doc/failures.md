@@ -28,4 +28,12 @@ The settle bench first reported 16.7 ns at ss_hot, with an exponential tail of a
 
 ## Comparator decision at large thresholds
 
-In the neuron bench at tt, the comparator decided 0 with 0.544 V across its inputs against a 0.45 V threshold. It also pulled the output common mode down about 40 mV at every strobe. The threshold pair's summation is not linear with 0.6 V on the inputs.
+In the neuron bench at tt, the first comparator decided 0 with 0.544 V across its inputs against a 0.45 V threshold, while the output common mode sat 25 mV below vocm. A two-pair comparator balances where vout (CMout - Vs - Vt) = vth (CMth - Vs - Vt), so a common-mode gap moves a large threshold by about vth delta/Vov. The bias fix above removed most of the gap. The comparator was then rebuilt with four equal 12/1.5 um nfet_01v8_lvt input devices, a tail held at vdd in reset, a wider tail switch and buffers ahead of the SR latch, whose unequal loading had left a few mV of memory of the last decision. With equal common modes its flip now lies within 2.4 uV of the threshold at every corner (scripts/comparator_flip.py), and a 5 mV common-mode gap still moves the flip by 3.7 mV at 0.3 V (tt) and by 9.9 mV at 0.57 V (ss_cold). The kit's matching constant for nfet_01v8_lvt is 5.46 mV um, not the 3.4 mV um of nfet_01v8, which makes the 3 mV comparator budget tight.
+
+## Output common mode at the strobe
+
+The budget is 2 mV at tt and 8 mV at every corner, and the neuron bench gave 11.6 mV, then 14.1 mV with the rebuilt comparator, at tt. The static gap is now 0.5 to 2.5 mV (loop bench), so most of the gap arises while switching: the common mode rises about 7 mV when the output-plate switches open, and the comparator's kickback pulls it down by up to 48 mV at the strobe, which the clamp at the next reset partly stores on vcmfb. C1 and C2 were doubled to 240 fF and half the sinks moved onto vcmfb, which brought the worst strobe gap to 9.7 mV at tt. Half-size dummies on the output-plate switches made it worse (8.2 against 7.7 mV in a twelve-frame run), and smaller CMFB switches too. The budget is still missed, although the 50 mV row is met.
+
+## Start-up bench references
+
+The first start-up runs stopped with ngspice time-step failures at the first weight change, and then showed the cell reference node at 26 V. The bench drove its 3.6 uA cell reference into a diode whose series switch had its gate on the still-rising supply. The bench's reference currents now ramp with the supply, and the weights are fixed while the threshold alternates from frame to frame.

@@ -1,0 +1,85 @@
+# HUTIN
+
+HUTIN is a charge-integrating column neuron for an analog matrix-vector accelerator on SKY130, designed at transistor level. It integrates the differential current of one synapse column for 25 ns, compares the integrated voltage with a differential threshold, and fires one decision bit every 40 ns at a 25 MHz frame rate from a 200 MHz clock. It runs from one 1.7 to 1.9 V supply over 0 to 100 C.
+
+The core is a PMOS-input fully differential folded-cascode OTA with switched-capacitor common-mode feedback (CMFB), carried to 1.8 V. The design rests on a split reset: the input plates of the feedback capacitors return to vcmi (0.4 V) and the output plates to vocm (0.9 V), so the PMOS pair and its tail stay saturated at 1.7 V when slow and cold while the outputs swing about mid-supply. The input plates are released a gate delay before the output plates, so the output-plate switches inject no differential charge. A StrongARM comparator with a second input pair on the threshold pins compares the two differences directly, without a subtractor.
+
+```
+ column (bench)          integrator                          comparator            sequencer
+ +------------+ colp  +---------------------------+ outp  +----------------+    +---------------+
+ | nfet cells |------>| Cf 1.2 pF (cap_mim_m3_1)  |------>| StrongARM with |--->| 8 ticks/frame |---> fire
+ | 0.5 pF per |------>| plate reset to vcmi, vocm |------>| input and      |    | fire register |
+ | side       | coln  | folded-cascode OTA, SC    |       | threshold pair |    +-------+-------+
+ +-----^------+       | CMFB                      | outn  +--^--------^----+            |
+       |              +-----^----------------^----+          |        | clkc          | rst integ strobe init
+       | integ              | vbp vbpc vbnc vbn | switches  vthp,vthn |               |
+       |              +-----+-----+   +--------+--------------------+-+               |
+       |              | bias      |   | phases (transistor gates)     |<--------------+
+       |              | from iref |   +---------------+---------------+
+       |              +-----------+                   |
+       +----------------------------------------------+ integ, only after the input plates are free
+```
+
+Current sunk from colp raises outp, so the differential output is (Qp - Qn)/Cf, and fire is 1 when outp - outn exceeds vthp - vthn. Full scale is 0.6 V of differential output in either sign.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | One supply for the analog blocks and the logic |
+| clk | in | CMOS, 200 MHz | Sequencer clock, eight ticks a frame |
+| rst_n | in | CMOS | Asynchronous reset of the sequencer, active low, released through two flip-flops |
+| iref | in | 10 uA drawn out of the pin | Reference current, sunk by an external source from the reference diode |
+| vcmi | in | 0.4 V | Reset level of the input plates |
+| vocm | in | 0.9 V | Reset level of the output plates and the CMFB target |
+| vthp, vthn | in | vocm plus and minus vth/2 | Differential firing threshold, within full scale |
+| colp, coln | in | 0.05 to 0.4 V | Column lines, held at virtual ground during integration |
+| integ | out | CMOS | Word-line enable for the column |
+| fire | out | CMOS | Decision bit, one a frame |
+| outp, outn | out | 0.6 to 1.2 V | Integrator outputs, for observation only |
+
+## Frame
+
+| Time in frame | Phase | What happens |
+|---|---|---|
+| 0 to 10 ns | reset | Input plates at vcmi, output plates at vocm, CMFB refresh capacitors charged between vocm and vbn |
+| 10 to 35 ns | integrate | Input plates released first, then output plates, then the word lines |
+| 35 to 37.5 ns | settle | Word lines off, the integrator's lag decays |
+| 37.5 to 40 ns | strobe | The comparator decides and its SR latch holds the result |
+| 45 ns | | The fire register takes the decision on the edge that ends the next frame's first tick |
+
+While rst_n is low the sequencer holds the reset phase and asserts init, which closes the CMFB start switch and sets vcmfb to vbn.
+
+## Using it
+
+You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK under PDK_ROOT (/opt/pdk) and the sign-off command `signoff`. The project relies on `signoff` to judge its figures, and only a run whose last line reads SIGNOFF PASS is signed off. Python 3 needs numpy and pytest, and matplotlib for the plot (`pip install numpy pytest matplotlib`).
+
+| Command | What it does |
+|---|---|
+| `make` | Synthesises the sequencer, runs the whole neuron at tt and plots its outputs and fire bits to build/neuron_tt.png |
+| `make test` | Runs what CI runs: the Python and logic tests, then `signoff run signoff/hutin.toml` whole, then prints signoff/pending |
+| `make gmid` | Builds the gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the four corners under build/gmid |
+| `signoff sim signoff/hutin.toml BENCH --corner tt` | Runs one bench at one corner while designing |
+
+`python3 scripts/gmid.py query pfet_01v8_lvt ss_hot 0.5 7` reads one row of the tables (device, corner, L in um, gm/ID). The sizing comments beside the devices quote these tables.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | One hand-written subcircuit a block (bias, ota, cmfb, integrator, comparator, phases) and the top level hutin.spice |
+| rtl/sequencer.sv | The sequencer, with its self-checking Icarus bench rtl/sequencer_tb.sv |
+| scripts/ | Sequencer synthesis and its SPICE writer, gm/ID tables, the neuron bench's frame pattern and the plot |
+| benches/ | The column bench, one ngspice deck for each figure, and the post scripts that read their raw files |
+| hutin/ | The raw-file reader and the measurement functions that the post scripts use |
+| tests/ | pytest tests, with the decks they simulate in tests/cases/ |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| doc/ | The design review table and the design failures met so far |
+
+## Benches
+
+BENCH_TABLE
