@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop gain figures by Tian's injection."""
 
-import os
 import pathlib
 import sys
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from hutin import measure, raw  # noqa: E402
+from hutin import measure, post, raw  # noqa: E402
 
 # Largest departure of a break source's AC value from its setting
 SOURCE_TOLERANCE = 1e-6
@@ -81,23 +80,14 @@ def main():
         print(f"usage: loop_post.py {'|'.join(MODES)}", file=sys.stderr)
         return 2
     mode = sys.argv[1]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = pathlib.Path(folder) / f"{mode}.raw"
 
     # Read both runs and compute the figures
-    print(f"reading {path}")
     try:
-        plots = raw.read(path)
-        figures = MODES[mode](plots)
+        figures = MODES[mode](post.run_plots(f"{mode}.raw"))
     except (raw.RawError, measure.MeasureError, PostError) as error:
         print(f"{mode}: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.report(figures)
     return 0
 
 

@@ -2,7 +2,6 @@
 """Noise and supply rejection figures."""
 
 import math
-import os
 import pathlib
 import sys
 
@@ -12,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from hutin import measure, raw  # noqa: E402
+from hutin import measure, post, raw  # noqa: E402
 from hutin.measure import MeasureError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -235,14 +234,8 @@ def main(argv):
         print("usage: noise_post.py noise|psrr", file=sys.stderr)
         return 2
     mode = argv[1]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = pathlib.Path(folder) / f"{mode}.raw"
-    print(f"reading {path}")
     try:
-        plots = raw.read(path)
+        plots = post.run_plots(f"{mode}.raw")
         if mode == "noise":
             check_stage_copy(ROOT / "benches" / "noise.spice", ROOT / "spice" / "comparator.spice")
             figures = noise_figures(plots)
@@ -251,8 +244,7 @@ def main(argv):
     except (raw.RawError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.report(figures)
     if mode == "noise":
         print(NOTE)
     return 0

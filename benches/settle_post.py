@@ -1,28 +1,28 @@
 #!/usr/bin/env python3
 """Settling time of the integrator to 0.5% of both output steps."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from hutin import measure, raw  # noqa: E402
+from hutin import measure, post, raw  # noqa: E402
 
 BAND = 0.005
-STEPS = {"positive": (55e-9, 74e-9), "negative": (95e-9, 114e-9)}
+STEPS = {"positive": (55e-9, 74e-9, +1), "negative": (95e-9, 114e-9, -1)}
+SMALLEST_STEP = 0.2
 
 
-def settle(path):
-    plot = raw.read(path)[0]
+def settle(plots):
+    plot = plots[0]
     time = plot.get("time")
     vdiff = plot.get("vdiff")
     results = []
-    for name, (start, end) in STEPS.items():
+    for name, (start, end, sign) in STEPS.items():
         inside = time <= end
         final = float(vdiff[inside][-1])
-        if abs(final) < 0.2:
-            raise measure.MeasureError(f"{name} step reached only {final:+.3f} V")
+        if sign * final < SMALLEST_STEP:
+            raise measure.MeasureError(f"{name} step reached {final:+.3f} V")
         band = BAND * abs(final)
         seconds = measure.settling_time(time[inside], vdiff[inside], start, final, band=band)
         print(f"step_{name}_v = {final:.4f}")
@@ -33,10 +33,8 @@ def settle(path):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / (sys.argv[1] if len(sys.argv) > 1 else "settle.raw")
     try:
-        worst = settle(path)
+        worst = settle(post.run_plots("settle.raw"))
     except (raw.RawError, measure.MeasureError) as error:
         print(f"settle_post: {error}", file=sys.stderr)
         return 1

@@ -30,12 +30,12 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P4
      - The threshold-error budget omits the sinks' and top sources' offsets and the gm Ron term of the output-plate switches.
      - serious
-     - The OTA term is budgeted as sigma_OTA (1/beta + gm Ron). Sinks are 70 um2 plus 30 um2 and top sources 128 um2, the input pair 48 um2 each.
+     - The OTA term is budgeted as sigma_OTA (1/beta + gm Ron). Sinks are 50 um2 on vbn plus 50 um2 on vcmfb and top sources 128 um2, the input pair 48 um2 each. The comparator pairs are 18 um2 each, against the kit's 5.46 mV um for nfet_01v8_lvt.
      - ``mismatch`` prints per sample the OTA offset, the output at the strobe with no charge, the comparator offset and threshold_error_mv.
    * - P5
      - A gap between the output and threshold common modes moves the two-pair comparator's flip by vth delta/Vov.
      - serious
-     - The comparator pairs are nfet_01v8_lvt. vbn comes from a replica of the OTA's sink and cascode branch, fed through the same vbp and vbpc devices as a top source, so that the per-side imbalance is ratio-limited (3.6 uA or less at every corner).
+     - The comparator pairs are nfet_01v8_lvt. vbn comes from a replica of the OTA's sink and cascode branch, fed through the same vbp and vbpc devices as a top source, so that the static gap is ratio-limited (2.5 mV or less at every corner in the loop bench). Half the sinks sit on vcmfb and C1 and C2 are 240 fF each.
      - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1).
    * - P6
      - vcmfb has no DC path and no defined start.
@@ -65,7 +65,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - S1
      - The mismatch row at a zero threshold hides the common-mode term, which at 0.6 V and a 6 mV gap moves the threshold by 9 mV.
      - serious
-     - ``mismatch`` searches the flip at +0.57 V, the largest threshold used in the plan's design checks, and prints the signed error. The replica now shares finger width and feed with the devices it copies.
+     - ``mismatch`` searches the flip at +0.57 V, the largest threshold used in the plan's design checks, and prints the signed error. The replica shares finger width and feed with the devices it copies, and its area was raised to 40 um2 (NMOS) and 102 um2 (PMOS) because it set most of the spread.
      - ``mismatch`` with 30 samples at tt.
    * - S2
      - Settling, unity-gain frequency and loop phase margin bind on the extracted layout, but their only rows judge schematics.

@@ -37,3 +37,11 @@ The budget is 2 mV at tt and 8 mV at every corner, and the neuron bench gave 11.
 ## Start-up bench references
 
 The first start-up runs stopped with ngspice time-step failures at the first weight change, and then showed the cell reference node at 26 V. The bench drove its 3.6 uA cell reference into a diode whose series switch had its gate on the still-rising supply. The bench's reference currents now ramp with the supply, and the weights are fixed while the threshold alternates from frame to frame.
+
+## Threshold-error sigma over the limit
+
+The first 30-sample mismatch run at a +0.57 V threshold gave 10.40 mV against the 10 mV limit. Per sample, the OTA's output with no charge varied by 3.94 mV and the comparator-side error by 10.6 mV, so most of the spread came from the common-mode gap varying from sample to sample, to which the comparator is about twice as sensitive at 0.57 V. The gap was set by the small sink replica (10 um2 for XMC3 and 25.6 um2 for its PMOS feed), since each moves vbn for all the sinks. The replica is now four times larger at the same length and current density (40 um2 and 102 um2, 200 uA), at a cost of 150 uA of supply, and the sigma is 7.14 mV.
+
+## Settling budget after the CMFB change
+
+Doubling C1 and C2 and putting half the sinks on vcmfb added load to the outputs and to the folding nodes, and settling to 0.5% at ss_hot went from 8.5 ns to 11.7 ns. That is inside the 20 ns limit but over the 10 ns budget. It was accepted because the common-mode gap sets the firing accuracy, and the loop still crosses over at 167 MHz at ss_hot with 92 degrees of margin.
