@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - The integrator lags its ramp by tau + Cf/gm, so a comparator that decides as the column current stops sees an output up to 13% short, and fires wrongly 30 mV from a +0.3 V threshold.
      - serious
      - The strobe rises on the falling clock edge in tick 7, 2.5 ns after the word lines stop. The OTA is sized for gm of 1.8 mS per input device at ss_hot (1.83 mS measured), which with the loop bench's crossover of 193 MHz at ss_hot gives tau of 0.83 ns.
-     - ``flip`` prints the output at the strobe and at the end of tick 7 for each trial at -0.3, 0 and +0.3 V. ``neuron`` runs thresholds of plus and minus 0.45 V at every corner.
+     - ``flip`` prints the output at the strobe and at the end of tick 7 for each trial at -0.3, 0 and +0.3 V. ``neuron`` runs +0.45 V thresholds against five and eight cells at every corner, with 60 mV or more of margin. The case of charges 30 mV either side of +0.45 V at ss_hot has not been run, because a column cell moves the output by about 70 mV and that step changes by 11% over the corners, so no fixed threshold keeps six or seven cells 30 mV away at every corner.
    * - P2
      - AC benches sit at a wrong operating point, because gmin alone holds vcmfb and the common-mode loop is open at DC.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before design work by working concrete failing cases throu
      - A gap between the output and threshold common modes moves the two-pair comparator's flip by vth delta/Vov.
      - serious
      - The comparator pairs are nfet_01v8_lvt. vbn comes from a replica of the OTA's sink and cascode branch, fed through the same vbp and vbpc devices as a top source, so that the static gap is ratio-limited (2.5 mV or less at every corner in the loop bench). Half the sinks sit on vcmfb and C1 and C2 are 240 fF each.
-     - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1).
+     - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1). The threshold common mode moved by plus and minus 5 mV at +0.3 V (tt) and at plus and minus 0.57 V (ss_cold) was run on the comparator alone with scripts/comparator_flip.py, outside CI, and not yet in the flip bench.
    * - P6
      - vcmfb has no DC path and no defined start.
      - serious
      - A start switch with a half-size dummy joins vcmfb to vbn while init is high, and the sequencer holds the integrator in reset while rst_n is low.
-     - ``startup`` ramps the supply and reports the time to right fire bits with the common mode within 50 mV at every strobe.
+     - ``startup`` ramps the supply and reports the time to right fire bits with the common mode within 50 mV at every strobe. The neuron bench with vcmfb started at 0 V and at vdd has not been run.
    * - P7
      - The column cannot deliver the settle bench's 0.4 pC packet.
      - moderate
