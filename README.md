@@ -37,7 +37,7 @@ RESULTS_TABLE
 | vcmi | in | 0.4 V | Reset level of the input plates |
 | vocm | in | 0.9 V | Reset level of the output plates and the CMFB target |
 | vthp, vthn | in | vocm plus and minus vth/2 | Differential firing threshold, within full scale |
-| colp, coln | in | 0.05 to 0.4 V | Column lines, held at virtual ground during integration |
+| colp, coln | in | 0.15 to 0.4 V | Column lines, held at virtual ground during integration (a 200 uA packet briefly pulls them lower) |
 | integ | out | CMOS | Word-line enable for the column |
 | fire | out | CMOS | Decision bit, one a frame |
 | outp, outn | out | 0.6 to 1.2 V | Integrator outputs, for observation only |
@@ -82,4 +82,20 @@ You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK und
 
 ## Benches
 
-BENCH_TABLE
+Each figure has a plain ngspice deck under benches/, listed in signoff/hutin.toml. A deck prints `name = value` lines, and a post script computes with the package hutin what .meas cannot. The CPU times were measured at tt with `time signoff sim signoff/hutin.toml BENCH --corner tt -j 1`, one process a bench, while the other benches ran beside it on the same 8-core machine.
+
+| Bench | Figures | Method | CPU at tt |
+|---|---|---|---|
+| settle | settle_ns | A 200 uA packet of 2.85 ns on each side in turn from a defined start, both signs, time from the packet to the last exit from 0.5% of the step | 13 s |
+| loop | ugf_mhz, pm_deg | DC loops closed through 1 GH inductors, Tian's injection at the OTA outputs in differential mode, ugf = f_c/beta | 2 s |
+| cmloop | pm_deg | Tian's injection at vcmfb with the switches held in p2 | 2 s |
+| neuron | wrong_fires, vocm_error_mv, idd_ma | The whole neuron with the sequencer's gate netlist, twelve frames of known charge against thresholds up to plus and minus 0.45 V | 2 min 53 s |
+| flip | flip_error_mv | The whole neuron, one frame a trial, bisection on the packet width at -0.3, 0 and +0.3 V, flip charge referred to the output by the measured gain | 9 min 43 s |
+| mismatch | threshold_error_mv | The blocks without the sequencer, one frame a trial, bisection at +0.57 V, 30 fixed-seed samples | 14 min 25 s |
+| startup | ready_us | Supply ramped in 0.2 us, rst_n released 0.1 us later, 1 us run | 3 min 3 s |
+| noise | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | 5 s |
+| psrr | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | 16 s |
+
+The benches take 30 min 46 s of CPU at tt together. A whole `signoff run` runs every row at the corners it names and took 11 min 47 s on 8 cores (58 CPU-minutes) before the last change to the sink replica.
+
+Design checks that are not rows run outside CI: benches/comparator_check.spice and scripts/comparator_flip.py characterise the comparator alone (decision time, supply current, flip point against threshold and common mode, 10 fixed-seed samples).
