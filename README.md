@@ -2,7 +2,7 @@
 
 HUTIN is a charge-integrating column neuron for an analog matrix-vector accelerator on SKY130, designed at transistor level. It integrates the differential current of one synapse column for 25 ns, compares the integrated voltage with a differential threshold, and fires one decision bit every 40 ns at a 25 MHz frame rate from a 200 MHz clock. It runs from one 1.7 to 1.9 V supply over 0 to 100 C.
 
-The core is a PMOS-input fully differential folded-cascode OTA with switched-capacitor common-mode feedback (CMFB), carried to 1.8 V. The design rests on a split reset: the input plates of the feedback capacitors return to vcmi (0.4 V) and the output plates to vocm (0.9 V), so the PMOS pair and its tail stay saturated at 1.7 V when slow and cold while the outputs swing about mid-supply. The input plates are released a gate delay before the output plates, so the output-plate switches inject no differential charge. A StrongARM comparator with a second input pair on the threshold pins compares the two differences directly, without a subtractor.
+The core is a PMOS-input fully differential folded-cascode OTA with switched-capacitor common-mode feedback (CMFB), carried to 1.8 V. The design rests on a split reset: the input plates of the feedback capacitors return to vcmi (0.4 V) and the output plates to vocm (0.9 V), so the PMOS pair and its tail stay saturated at 1.7 V when slow and cold while the outputs swing about mid-supply. The input plates are released a gate delay before the output plates, so the charge that the output-plate switches release cannot change the charge held on the input plates. A StrongARM comparator with a second input pair on the threshold pins compares the two differences directly, without a subtractor.
 
 ```
  column (bench)          integrator                          comparator            sequencer
@@ -24,7 +24,32 @@ Current sunk from colp raises outp, so the differential output is (Qp - Qn)/Cf, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `bash .ci/run` in a clean clone of commit 5229e29, whose `signoff run signoff/hutin.toml` ended SIGNOFF OPEN. All figures are from the schematic with estimated wire loads, because no block is drawn yet. The worst value over the corners that the row names is shown, with its corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C).
+
+| Row | Limit | Worst | Where | Best | Status |
+|---|---|---|---|---|---|
+| Integrator settling to 0.5% of a 0.4 V step | at most 20 ns | 11.69 ns | ss_hot | 9.19 ns | met |
+| OTA unity-gain frequency with the integrator load | at least 120 MHz | 247 MHz | ff_hot | 349 MHz | met |
+| Differential loop phase margin | at least 60 deg | 89.4 deg | ff_hot | 92.2 deg | met |
+| CMFB loop phase margin | at least 55 deg | 74.1 deg | ss_hot | 76.1 deg | met |
+| Output common mode, largest distance from 0.9 V | at most 50 mV | 14.8 mV | ss_cold | 9.4 mV | met |
+| Wrong fire bits, typical corner | 0 | 0 | tt | | met |
+| Wrong fire bits, every corner | 0 | 0 | all four | | met |
+| Firing point against the threshold, charge swept | at most 10 mV | 6.88 mV | tt | | met |
+| Firing-threshold error sigma, 30 samples at +0.57 V | at most 10 mV | 7.14 mV | tt | | met |
+| Total supply current | at most 3 mA | 1.30 mA | tt | | met |
+| Start-up, supply ramp to right fire bits | at most 2 us | 0.355 us | ss_cold | 0.235 us | met |
+| Model against transistors | at most 2% | | | | not built, pending |
+| Sequencer bench around the model, and its reset test | 0 | | | | not built, pending |
+| Sequencer through the OpenROAD flow | 0 violations, no negative slack | | | | not built, pending |
+| Integrated output noise, estimated from .noise (stretch) | at most 1 mV rms | 0.961 mV rms | ff_hot | 0.637 mV rms | met |
+| DC supply rejection, worst of 30 samples (stretch) | at least 50 dB | 77.1 dB | tt | | met |
+
+The binding rows on settling, unity-gain frequency and loop phase margin bind on the extracted layout in the specification. The layout is not drawn yet, so these rows are met on the schematic only, and the item stands in signoff/pending with the other parts not yet built.
+
+![Neuron outputs and fire bits at tt](doc/neuron_tt.png)
+
+The plot shows the twelve frames of the neuron bench at tt on the schematic. It was made by `make` (scripts/plot_neuron.py) on commit 06d20da, whose circuits, benches and scripts equal those of commit 5229e29.
 
 ## Ports
 
@@ -96,6 +121,6 @@ Each figure has a plain ngspice deck under benches/, listed in signoff/hutin.tom
 | noise | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | 5 s |
 | psrr | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | 16 s |
 
-The benches take 30 min 46 s of CPU at tt together. A whole `signoff run` runs every row at the corners it names and took 11 min 47 s on 8 cores (58 CPU-minutes) before the last change to the sink replica.
+The benches take 30 min 46 s of CPU at tt together. The whole `bash .ci/run` of commit 5229e29, which runs every row at the corners it names, took 10 min 40 s on 8 cores and 51.6 CPU-minutes.
 
 Design checks that are not rows run outside CI: benches/comparator_check.spice and scripts/comparator_flip.py characterise the comparator alone (decision time, supply current, flip point against threshold and common mode, 10 fixed-seed samples).
