@@ -15,7 +15,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P1
      - The integrator lags its ramp by tau + Cf/gm, so a comparator that decides as the column current stops sees an output up to 13% short, and fires wrongly 30 mV from a +0.3 V threshold.
      - serious
-     - The strobe rises on the falling clock edge in tick 7, 2.5 ns after the word lines stop. The OTA is sized for gm of 1.8 mS per input device at ss_hot (1.83 mS measured), which with the loop bench's crossover of 193 MHz at ss_hot gives tau of 0.83 ns.
+     - The strobe rises on the falling clock edge in tick 7, 2.5 ns after the word lines stop. The OTA is sized for gm of 1.8 mS per input device at ss_hot (1.83 mS in an operating-point run). In the CI run of commit 5229e29 the loop bench's crossover at ss_hot is 167 MHz, which gives tau of 0.95 ns.
      - ``flip`` prints the output at the strobe and at the end of tick 7 for each trial at -0.3, 0 and +0.3 V. ``neuron`` runs +0.45 V thresholds against five and eight cells at every corner, with 60 mV or more of margin. The case of charges 30 mV either side of +0.45 V at ss_hot has not been run, because a column cell moves the output by about 70 mV and that step changes by 11% over the corners, so no fixed threshold keeps six or seven cells 30 mV away at every corner.
    * - P2
      - AC benches sit at a wrong operating point, because gmin alone holds vcmfb and the common-mode loop is open at DC.
