@@ -45,3 +45,7 @@ The first 30-sample mismatch run at a +0.57 V threshold gave 10.40 mV against th
 ## Settling budget after the CMFB change
 
 Doubling C1 and C2 and putting half the sinks on vcmfb added load to the outputs and to the folding nodes, and settling to 0.5% at ss_hot went from 8.5 ns to 11.7 ns. That is inside the 20 ns limit but over the 10 ns budget. It was accepted because the common-mode gap sets the firing accuracy, and the loop still crosses over at 167 MHz at ss_hot with 92 degrees of margin.
+
+## Comparator noise over its budget
+
+The plan budgets 0.4 mV rms for the comparator in the 1 mV noise row. In the CI run of commit 5229e29, the noise bench's estimate of the comparator's input-stage noise is 0.56 mV (ss_cold) to 0.88 mV rms (ff_hot), and the total 0.64 to 0.96 mV rms, inside the stretch row. The rebuilt comparator's 12/1.5 um input devices and its short evaluation window (about 0.2 ns) set this part. It was left as it is because larger input devices raise kickback and input capacitance, which move the common-mode gap that sets the firing accuracy.
