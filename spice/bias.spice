@@ -20,7 +20,7 @@ XMVC vbp vbpc vbps vdd sky130_fd_pr__pfet_01v8 W=4.56 L=0.5 nf=1 ad=1.32 as=1.32
 Cw5 vbp vss 20f
 
 * Sink replica feed, built as a top source so that the ratio alone sets the balance
-XMS vbns vbp vdd vdd sky130_fd_pr__pfet_01v8 W=102.4 L=1 nf=20 ad=14.8 as=14.8 pd=125 ps=125 $ 20 bias units, 200 uA; 102 um2 keeps its share of the common-mode gap near 1 mV
+XMS vbns vbp vdd vdd sky130_fd_pr__pfet_01v8 W=102.4 L=1 nf=20 ad=14.8 as=14.8 pd=125 ps=125 $ 20 bias units, about 190 uA; 102 um2 keeps its share of the common-mode gap near 1 mV
 XMSC vbn vbpc vbns vdd sky130_fd_pr__pfet_01v8 W=91.2 L=0.5 nf=8 ad=13.2 as=13.2 pd=108 ps=108 $ 4/5 of an OTA cascode, so XMS sees the top sources' Vsd
 
 * PMOS cascode gate

@@ -6,11 +6,11 @@
 XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=245.76 L=1 nf=48 ad=36.9 as=36.9 pd=295 ps=295 $ 48 bias units, because the tail sits at 0.8 V of Vsd against the unit's 0.26 V and runs 4% high
 
 * Input pair, body on the tail so that the threshold does not rise with the source
-XMP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ 250 uA at gm/ID 7 at ss_hot (2.8 uA/um), 1.75 mS
+XMP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ half the tail, about 235 uA, at gm/ID near 7.5 at ss_hot (2.8 uA/um), 1.83 mS in an operating point
 XMP2 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ 48 um2 for 2.2 mV pair sigma
 
 * Sinks on vbn
-XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=7.25 pd=64 ps=64 $ 10 of 20 fingers of 5 um, 500 uA in all at gm/ID 9 (5.5 uA/um)
+XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=7.25 pd=64 ps=64 $ 10 of 20 fingers of 5 um, about 470 uA in all at gm/ID 9 (5.5 uA/um)
 XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=7.25 pd=64 ps=64
 
 * Sinks on vcmfb
@@ -26,7 +26,7 @@ XMP5 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 W=114 L=0.5 nf=8 ad=16.5 as=16.5
 XMP6 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 W=114 L=0.5 nf=8 ad=16.5 as=16.5 pd=135 ps=135
 
 * Top sources
-XMP3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=25 ad=18.6 as=18.6 pd=159 ps=159 $ 25 bias units, 250 uA at gm/ID 8, 128 um2 for matching
+XMP3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=25 ad=18.6 as=18.6 pd=159 ps=159 $ 25 bias units, about 235 uA at gm/ID 8, 128 um2 for matching
 XMP4 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=25 ad=18.6 as=18.6 pd=159 ps=159
 
 * Estimated wiring
