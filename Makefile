@@ -1,11 +1,13 @@
 # HUTIN build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hutin.toml
 SEQUENCER := build/sequencer/sequencer.spice
 
 .PHONY: all sequencer gmid test signoff pending plot clean
+.PHONY: layout layout-png
 
 all: build/neuron_tt.png
 
@@ -30,6 +32,18 @@ test: $(SEQUENCER)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+
+# Design review checks outside CI: the CMFB start and the threshold common mode
+.PHONY: review
+review: $(SEQUENCER)
+	$(SIGNOFF) sim $(CONFIG) vcmfb_start --corner tt,ss_cold --out build/review/vcmfb_start
+	$(SIGNOFF) sim $(CONFIG) flip_cm --corner tt --out build/review/flip_cm
+
+layout:
+	$(PYTHON) layout/ota_cmfb.py build/layout
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout doc/layout.png
 
 clean:
 	rm -rf build

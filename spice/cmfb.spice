@@ -40,10 +40,4 @@ XSSP vcmfb initb vbn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=
 XSDN vcmfb initb vcmfb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy takes back the start switch's channel charge
 XSDP vcmfb init vcmfb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XSSP
 
-* Estimated wiring
-Cw1 vcmfb vss 10f
-Cw2 rap vss 5f
-Cw3 ran vss 5f
-Cw4 rbp vss 5f
-Cw5 rbn vss 5f
 .ends cmfb

@@ -29,12 +29,10 @@ XMP6 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 W=114 L=0.5 nf=8 ad=16.5 as=16.5
 XMP3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=25 ad=18.6 as=18.6 pd=159 ps=159 $ 25 bias units, about 235 uA at gm/ID 8, 128 um2 for matching
 XMP4 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=25 ad=18.6 as=18.6 pd=159 ps=159
 
-* Estimated wiring
-Cw1 foldn vss 15f
-Cw2 foldp vss 15f
-Cw3 outp vss 10f
-Cw4 outn vss 10f
-Cw5 tail vss 10f
-Cw6 inp vss 5f
-Cw7 inn vss 5f
+* Dummy end fingers, shorted so that LVS drops them
+XDI tail tail tail tail sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5 nf=4 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ one at each end of both input-pair rows, off with the gate on the tail
+XDT vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=20.48 L=1 nf=4 ad=2.97 as=2.97 pd=21.6 ps=21.6 $ ends of the two top-source rows
+XDC vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=28.5 L=0.5 nf=2 ad=8.27 as=8.27 pd=58.2 ps=58.2 $ ends of the PMOS cascode row, each on its own island
+XDN vss vss vss vss sky130_fd_pr__nfet_01v8 W=22 L=0.5 nf=2 ad=6.38 as=6.38 pd=45.2 ps=45.2 $ ends of the NMOS cascode row, each on its own island
+XDS vss vss vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ ends of the two sink rows
 .ends ota
