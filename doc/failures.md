@@ -49,3 +49,7 @@ Doubling C1 and C2 and putting half the sinks on vcmfb added load to the outputs
 ## Comparator noise over its budget
 
 The plan budgets 0.4 mV rms for the comparator in the 1 mV noise row. In the CI run of commit 5229e29, the noise bench's estimate of the comparator's input-stage noise is 0.56 mV (ss_cold) to 0.88 mV rms (ff_hot), and the total 0.64 to 0.96 mV rms, inside the stretch row. The rebuilt comparator's 12/1.5 um input devices and its short evaluation window (about 0.2 ns) set this part. It was left as it is because larger input devices raise kickback and input capacitance, which move the common-mode gap that sets the firing accuracy.
+
+## Firing point magnified near full scale
+
+In the CI run of commit af43903 at tt, the differential output at the strobe lay 15.5 mV beyond a +0.3 V threshold at the flip, and 36 mV beyond +0.55 V, while the old flip figure (the flip charge referred through the bracket's slope) read under 10 mV. A scratch deck of three running frames with the packet cells, searching the threshold around a fixed charge at tt, reproduced it: +8 to +16 mV at +0.3 V and more than +24 mV at +0.55 V. Traced at the strobe, the comparator's tail fell from vdd to 30 mV in about 0.1 ns, each input device drew the charge of its new channel from its gate, and the outputs dropped 65 mV in common mode and 26 mV differentially while the threshold pins, behind 1 kohm and 1 pF, dropped 40 mV and 21 mV. The kick grows with each device's gate drive, so it is proportional to the signal, and the outputs and the threshold pins keep different parts of it. Removing the tail precharge alone changed nothing, and separate current-source tails for the two pairs steer fully at 0.55 V, so both were dropped. Each comparator input now carries a dummy of 5/6 of its input device whose channel, held at 0 V by dclk in reset, collapses about 0.1 ns after the tail falls and gives the charge back. The clkc driver was made eight times wider, because a slower tail edge made the comparator alone 1.6 times as sensitive to a common-mode gap (9.7 against 6.2 mV of flip for 5 mV of gap at 0.55 V). The same scratch deck then flipped within 2 mV of the threshold at -0.55, -0.3, 0, +0.3 and +0.55 V. Dummies of the input device's full size overcorrected (-2.2 mV at +0.55 V and +2.5 mV at -0.3 V), and opening the CMFB's p2 switches before the strobe made it worse (-4.4 and +5.9 mV), so that was left out.
