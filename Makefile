@@ -23,12 +23,13 @@ gmid: build/gmid/nfet_01v8_tt.csv
 build/gmid/nfet_01v8_tt.csv: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py build --out build/gmid --jobs 4
 
-build/neuron_tt.png: $(SEQUENCER) scripts/plot_neuron.py benches/neuron.spice
+build/neuron_tt.png: $(SEQUENCER) layout scripts/plot_neuron.py benches/neuron.spice
 	$(SIGNOFF) sim $(CONFIG) neuron --corner tt
 	$(PYTHON) scripts/plot_neuron.py build/signoff/hutin.sim.neuron/spec/neuron/tt/neuron.raw $@
 
-test: $(SEQUENCER)
+test: $(SEQUENCER) layout
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/ota_cmfb.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
@@ -38,6 +39,11 @@ test: $(SEQUENCER)
 review: $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) vcmfb_start --corner tt,ss_cold --out build/review/vcmfb_start
 	$(SIGNOFF) sim $(CONFIG) flip_cm --corner tt --out build/review/flip_cm
+
+# Short benches at the crossing corners outside CI, three runs at a time, into doc/crossings.md
+.PHONY: crossings
+crossings: $(SEQUENCER)
+	$(PYTHON) scripts/crossings.py run --signoff $(SIGNOFF) --jobs 3
 
 layout:
 	$(PYTHON) layout/ota_cmfb.py build/layout

@@ -1,4 +1,4 @@
-HUTIN neuron, twelve frames of known charge
+HUTIN neuron, twenty-two frames of known charge
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/sequencer/sequencer.spice
@@ -45,8 +45,51 @@ Rcal cal 0 1G
 
 .control
 set num_threads=1
-save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) i(vsp) i(vsn) i(vdd) v(xdut.rsti) v(xdut.cmp) v(xdut.clkc)
-tran 20p 600n
+save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) v(placed) i(vsp) i(vsn) i(vdd) v(xdut.rsti) v(xdut.cmp) v(xdut.clkc)
+
+* Measure the placed frames' outputs in a first pass, which runs them after the last fixed frame
+alterparam calibrate=1
+reset
+tran 20p 498n
+meas tran vcal_first find v(cal) at=110n
+let cf_first = 1e-13 / vcal_first
+let first = vector(11)
+let frame = 1
+while frame <= 10
+  let t_start = 60n + 40n * frame + 9n
+  let t_stop = 60n + 40n * frame + 37n
+  meas tran qp integ i(vsp) from=$&t_start to=$&t_stop
+  meas tran qn integ i(vsn) from=$&t_start to=$&t_stop
+  let first[frame] = (qp - qn) / cf_first
+  let value = first[frame]
+  echo "first pass frame $&frame: charge output $&value V"
+  let frame = frame + 1
+end
+
+* Place the thresholds of frames 13 to 22 and run the whole pattern
+alterparam calibrate=0
+let value = first[1]
+alterparam out13 = $&value
+let value = first[2]
+alterparam out14 = $&value
+let value = first[3]
+alterparam out15 = $&value
+let value = first[4]
+alterparam out16 = $&value
+let value = first[5]
+alterparam out17 = $&value
+let value = first[6]
+alterparam out18 = $&value
+let value = first[7]
+alterparam out19 = $&value
+let value = first[8]
+alterparam out20 = $&value
+let value = first[9]
+alterparam out21 = $&value
+let value = first[10]
+alterparam out22 = $&value
+reset
+tran 20p 1000n
 
 * Feedback capacitance from the copy
 meas tran vcal find v(cal) at=110n
@@ -57,8 +100,10 @@ print cf_pf
 * Compare every frame's fire bit with its delivered charge
 let wrong = 0
 let worst_cm = 0
+let misplaced = 0
+let placed_error = 0
 let frame = 1
-while frame <= 12
+while frame <= 22
   let t_start = 60n + 40n * frame + 9n
   let t_stop = 60n + 40n * frame + 37n
   let t_strobe = 60n + 40n * frame + 37.4n
@@ -70,6 +115,7 @@ while frame <= 12
   meas tran bit find v(fire) at=$&t_read
   meas tran thp find v(vthp) at=$&t_strobe
   meas tran thn find v(vthn) at=$&t_strobe
+  meas tran place find v(placed) at=$&t_strobe
   let vth = thp - thn
   let vout = (qp - qn) / cf
   let expected = vout gt vth
@@ -81,9 +127,29 @@ while frame <= 12
   if expected ne fired
     let wrong = wrong + 1
   end
-  echo "frame $&frame: charge output $&vout V, strobe output $&vop $&von, threshold $&vth V, expected $&expected, fire $&fired"
+
+  * Check a placed frame's output lies within 1 mV of its place beside the threshold
+  let distance = vout - vth
+  if abs(place) gt 1e-3
+    if abs(distance - place) gt abs(placed_error)
+      let placed_error = distance - place
+    end
+    if abs(distance - place) gt 1e-3
+      let misplaced = misplaced + 1
+    end
+  end
+  let distance_mv = distance * 1e3
+  echo "frame $&frame: charge output $&vout V, strobe output $&vop $&von, threshold $&vth V, distance $&distance_mv mV, expected $&expected, fire $&fired"
   let frame = frame + 1
 end
+
+* Stop when a placed threshold missed its place, since its frame then tests no flip near full scale
+if misplaced gt 0
+  echo "$&misplaced placed frames lie more than 1 mV from their place beside the threshold"
+  print no_such_vector_misplaced_frames
+end
+let placed_error_mv = abs(placed_error) * 1e3
+print placed_error_mv
 
 * Output left after the reset that follows the full-scale frame
 let vout_all = v(outp) - v(outn)
