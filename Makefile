@@ -42,7 +42,7 @@ review: $(SEQUENCER)
 
 # Short benches at the crossing corners outside CI, three runs at a time, into doc/crossings.md
 .PHONY: crossings
-crossings: $(SEQUENCER)
+crossings: $(SEQUENCER) layout
 	$(PYTHON) scripts/crossings.py run --signoff $(SIGNOFF) --jobs 3
 
 layout:

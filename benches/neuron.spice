@@ -50,7 +50,7 @@ save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) v(placed) i(vsp) i(
 * Measure the placed frames' outputs in a first pass, which runs them after the last fixed frame
 alterparam calibrate=1
 reset
-tran 20p 498n
+tran 20p 498n 0 50p
 meas tran vcal_first find v(cal) at=110n
 let cf_first = 1e-13 / vcal_first
 let first = vector(11)
@@ -89,7 +89,7 @@ alterparam out21 = $&value
 let value = first[10]
 alterparam out22 = $&value
 reset
-tran 20p 1000n
+tran 20p 1000n 0 50p
 
 * Feedback capacitance from the copy
 meas tran vcal find v(cal) at=110n
@@ -143,10 +143,10 @@ while frame <= 22
   let frame = frame + 1
 end
 
-* Stop when a placed threshold missed its place, since its frame then tests no flip near full scale
+* Count a frame placed more than 1 mV from its place as wrong, since it then tests no flip
+* near full scale. Stopping the run instead would hide the other figures.
 if misplaced gt 0
   echo "$&misplaced placed frames lie more than 1 mV from their place beside the threshold"
-  print no_such_vector_misplaced_frames
 end
 let placed_error_mv = abs(placed_error) * 1e3
 print placed_error_mv
@@ -164,7 +164,7 @@ let wordline_delay_ns = (t_wordline - t_release) * 1e9
 meas tran idd_avg avg i(vdd) from=100n to=580n
 let idd_ma = -idd_avg * 1e3
 let vocm_error_mv = worst_cm * 1e3
-let wrong_fires = wrong
+let wrong_fires = wrong + misplaced
 print wrong_fires vocm_error_mv idd_ma wordline_delay_ns reset_residue_mv
 write neuron.raw v(outp) v(outn) v(fire) v(integ) v(xdut.clkc)
 .endc

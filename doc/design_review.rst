@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete failing cases through it. The table keeps each finding with its severity, the fix that was built, and the bench that covers it. Findings P1 to P10 come from the first review of the plan, and S1 to S3 from a second reading of the plan and the specification. Each bench named here is a ``[[bench]]`` of ``signoff/hutin.toml``.
+The plan was reviewed before design work by working concrete failing cases through it. The table keeps each finding with its severity, the fix that was built, and the bench that covers it. Findings P1 to P10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, and P11 to P15 from the review of the plan's layout, model, logic and flow and of the built neuron's firing across full scale. Each bench named here is a ``[[bench]]`` of ``signoff/hutin.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - The integrator lags its ramp by tau + Cf/gm, so a comparator that decides as the column current stops sees an output up to 13% short, and fires wrongly 30 mV from a +0.3 V threshold.
      - serious
      - The strobe rises on the falling clock edge in tick 7, 2.5 ns after the word lines stop. The OTA is sized for gm of 1.8 mS per input device at ss_hot (1.83 mS in an operating-point run). In the CI run of commit 5229e29 the loop bench's crossover at ss_hot is 167 MHz, which gives tau of 0.95 ns.
-     - ``flip`` prints the output at the strobe and at the end of tick 7 for each trial at -0.3, 0 and +0.3 V. ``neuron`` runs +0.45 V thresholds against five and eight cells at every corner, with 60 mV or more of margin. The case of charges 30 mV either side of +0.45 V at ss_hot has not been run, because a column cell moves the output by about 70 mV and that step changes by 11% over the corners, so no fixed threshold keeps six or seven cells 30 mV away at every corner.
+     - ``flip`` searches at -0.55, -0.3, 0, +0.3 and +0.55 V, each after two running frames, and prints the output at the strobe, as clkc rises and at the end of tick 7. ``neuron`` runs +0.45 V thresholds against five and eight cells at every corner, and places the case of charges 30 mV either side of +0.45 V (six cells 30 mV below, seven 30 mV above) from a first pass's measured outputs, so that it holds at ss_hot too. It gave 0 wrong fires at ss_hot on commit c76b3bd.
    * - P2
      - AC benches sit at a wrong operating point, because gmin alone holds vcmfb and the common-mode loop is open at DC.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before design work by working concrete failing cases throu
      - A gap between the output and threshold common modes moves the two-pair comparator's flip by vth delta/Vov.
      - serious
      - The comparator pairs are nfet_01v8_lvt. vbn comes from a replica of the OTA's sink and cascode branch, fed through the same vbp and vbpc devices as a top source, so that the static gap is ratio-limited (2.5 mV or less at every corner in the loop bench). Half the sinks sit on vcmfb and C1 and C2 are 240 fF each.
-     - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1). The threshold common mode moved by plus and minus 5 mV at +0.3 V (tt) and at plus and minus 0.57 V (ss_cold) was run on the comparator alone with scripts/comparator_flip.py, outside CI, and not yet in the flip bench.
+     - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1). ``make review`` runs ``flip_cm``, the flip search at +0.3 V at tt with the threshold common mode moved by -5, 0 and +5 mV. On commit c76b3bd it gave -6.17, -2.82 and +0.67 mV, so the flip moves by 0.68 mV for each mV of gap. The case of plus and minus 0.57 V at ss_cold was run on the comparator alone with scripts/comparator_flip.py, not in the flip bench.
    * - P6
      - vcmfb has no DC path and no defined start.
      - serious
      - A start switch with a half-size dummy joins vcmfb to vbn while init is high, and the sequencer holds the integrator in reset while rst_n is low.
-     - ``startup`` ramps the supply and reports the time to right fire bits with the common mode within 50 mV at every strobe. The neuron bench with vcmfb started at 0 V and at vdd has not been run.
+     - ``startup`` ramps the supply and reports the time to right fire bits with the common mode within 50 mV at every strobe. ``make review`` runs ``vcmfb_start``, the neuron with vcmfb started at 0 V and at vdd. Started at 0 V, the output common mode came within 2 mV of its settled value after 6 frames at tt and at ss_cold. Started at vdd, it took 0 frames at tt and 2 at ss_cold. This ran on commit 8001d0d, before the comparator's kickback cancellation.
    * - P7
      - The column cannot deliver the settle bench's 0.4 pC packet.
      - moderate
@@ -70,10 +70,35 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - S2
      - Settling, unity-gain frequency and loop phase margin bind on the extracted layout, but their only rows judge schematics.
      - serious
-     - Not built yet. The OTA with its CMFB will get a configuration of kind analog that holds settle and loop on the extracted netlist at every corner, with vcmfb as a pin of the cell.
-     - Listed in signoff/pending under ota_cmfb_layout and ota_cmfb_analog_configuration.
+     - The OTA and the CMFB are drawn by layout/ota_cmfb.py. signoff/ota_cmfb.toml holds their DRC, LVS, extraction and the settling row on the extracted cells at every corner, and signoff/hutin.toml gives both cells their layout, so every bench simulates their extracted netlists.
+     - ``signoff run signoff/ota_cmfb.toml`` and ``signoff run signoff/hutin.toml`` in CI.
    * - S3
      - The bias block and the port table give opposite directions for iref.
      - moderate
      - One direction is used everywhere: 10 uA is drawn out of the iref pin by the bench's sink, into the reference diode XMR.
      - Every bench uses ``Iref iref 0 10u``, and the README's port table says the same.
+   * - P11
+     - The flip bench referred the flip charge to the output through the slope of its bracket and printed 6.0 to 9.6 mV, while the output at the strobe lay 15.5 mV beyond +0.3 V and 36 mV beyond +0.55 V at the flip. The comparator's kickback, which grows with each input's gate drive and divides differently between the outputs and the threshold pins, magnified every threshold.
+     - serious
+     - flip_error_mv is now the differential output at the strobe at the flip less the threshold, searched across full scale in running frames, with the flip charge over the measured Cf printed beside it. The comparator gives the kicked charge back through gate dummies driven a buffer delay after the tail, and its clock edge is sharper (doc/failures.md).
+     - ``flip`` at tt, ``neuron`` with thresholds 25 to 30 mV from their outputs near full scale at every corner.
+   * - P12
+     - cmloop sets its operating point without the CMFB, so it cannot catch a slip in the CMFB's wiring.
+     - serious
+     - The CMFB fault, vocm and vbn exchanged on the p1 refresh switches, is aimed at output_cm_error_mv, whose neuron bench runs the real switched CMFB.
+     - The ``[[fault]]`` cmfb_refresh_swapped in signoff/hutin.toml.
+   * - P13
+     - One missing contact among the thirty of a drain strip of the input pair is invisible to LVS.
+     - moderate
+     - The layout fault leaves out the whole contact column of one drain strip that two fingers of XMP1 share, so netgen sees XMP1 short of fingers and an extra net.
+     - The ``[[fault]]`` on lvs in signoff/ota_cmfb.toml, with build = "make layout".
+   * - P14
+     - The cmp input to the fire register fails single-cycle timing at the slow corner.
+     - moderate
+     - Not built yet. The flow's constraints will time cmp from the falling edge with the measured strobe-to-cmp delay and declare a two-cycle setup path to fire.
+     - Listed in signoff/pending under flow.
+   * - P15
+     - A full-scale flip search in running frames overruns the CPU budget as one run.
+     - moderate
+     - ``flip`` is a command bench that runs each threshold's search as its own worker, one ngspice thread and one folder each, with its bracket set from a first trial's measured gain.
+     - The README's CPU table and the wall time of CI.

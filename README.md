@@ -2,7 +2,7 @@
 
 HUTIN is a charge-integrating column neuron for an analog matrix-vector accelerator on SKY130, designed at transistor level. It integrates the differential current of one synapse column for 25 ns, compares the integrated voltage with a differential threshold, and fires one decision bit every 40 ns at a 25 MHz frame rate from a 200 MHz clock. It runs from one 1.7 to 1.9 V supply over 0 to 100 C.
 
-The core is a PMOS-input fully differential folded-cascode OTA with switched-capacitor common-mode feedback (CMFB), carried to 1.8 V. The design rests on a split reset: the input plates of the feedback capacitors return to vcmi (0.4 V) and the output plates to vocm (0.9 V), so the PMOS pair and its tail stay saturated at 1.7 V when slow and cold while the outputs swing about mid-supply. The input plates are released a gate delay before the output plates, so the charge that the output-plate switches release cannot change the charge held on the input plates. A StrongARM comparator with a second input pair on the threshold pins compares the two differences directly, without a subtractor.
+The core is a PMOS-input fully differential folded-cascode OTA with switched-capacitor common-mode feedback (CMFB), carried to 1.8 V. The design rests on a split reset: the input plates of the feedback capacitors return to vcmi (0.4 V) and the output plates to vocm (0.9 V), so the PMOS pair and its tail stay saturated at 1.7 V when slow and cold while the outputs swing about mid-supply. The input plates are released a gate delay before the output plates, so the charge that the output-plate switches release cannot change the charge held on the input plates. A StrongARM comparator with a second input pair on the threshold pins compares the two differences directly, without a subtractor. Each of its four inputs carries a gate dummy that gives back, a buffer delay after the tail falls, the channel charge that its input device draws at the strobe, so the kickback neither magnifies the threshold nor depends on how the threshold pins are driven.
 
 ```
  column (bench)          integrator                          comparator            sequencer
@@ -51,6 +51,27 @@ The binding rows on settling, unity-gain frequency and loop phase margin bind on
 
 The plot shows the twelve frames of the neuron bench at tt on the schematic. It was made by `make` (scripts/plot_neuron.py) on commit 06d20da, whose circuits, benches and scripts equal those of commit 5229e29.
 
+## Layout
+
+The OTA and the CMFB are drawn as two leaf cells by layout/ota_cmfb.py with gdstk, from the kit's layer rules and with straps placed by hand (`make layout`). Both pass Magic's and KLayout's DRC and netgen's LVS, and every bench of signoff/hutin.toml simulates their extracted netlists (capacitance only). The ota cell is 39.6 by 89.8 um and the cmfb cell 28.2 by 45.2 um.
+
+![OTA (left) and CMFB (right)](doc/layout.png)
+
+The OTA has its supply at the top and its ground at the bottom. The nets of the p side (foldp, outp, inp, topp) run on metal3 trunks on the left and those of the n side mirror them on the right, so foldp and foldn extract within 0.3 fF of each other.
+
+| Group | Where it sits |
+|---|---|
+| Top sources XMP3, XMP4 | Two interdigitated rows under the vdd ring, a dummy finger at each row end. With 25 fingers each, the first row is split at its centre. |
+| PMOS cascodes XMP5, XMP6 | One row of two-finger islands in the order ABBABAAB, a dummy island at each end |
+| Input pair XMP1, XMP2 | The middle of the cell, in its own nwell tied to the tail by an ntap ring, as two rows ABBA over BAAB with a dummy at each row end |
+| Tail XMT | Two halves of four rows each, either side of the input pair, in the vdd well that surrounds the pair's well |
+| NMOS cascodes XMN5, XMN6 | Interdigitated ABAB below the supply well, dummy islands at the ends. Their centroids are 1.4 um apart, which was taken so that the folding nodes match. |
+| Sinks XMN1 to XMN4 | The bottom two rows inside the ptap ring. Each drain is shared by a vbn finger and a vcmfb finger of one side, and the second row reverses the order, so all four share one centroid. |
+| CMFB capacitors | A 2 by 2 array, C1P top left and C1N bottom right, C2P bottom left and C2N top right |
+| CMFB switches | One band below the array, each a transmission-gate column with the PMOS above the NMOS, the p side on the left with S1 in its own vocm well at the outer end, the start switch and its dummy at the centre, and the n side mirrored on the right |
+
+In the CMFB, outp and outn cannot be exact mirror images because C1P and C1N sit on a diagonal, so the outp path is 2.9 um longer.
+
 ## Ports
 
 | Port | Direction | Level | Use |
@@ -86,7 +107,11 @@ You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK und
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the sequencer, runs the whole neuron at tt and plots its outputs and fire bits to build/neuron_tt.png |
-| `make test` | Runs what CI runs: the Python and logic tests, then `signoff run signoff/hutin.toml` whole, then prints signoff/pending |
+| `make test` | Runs what CI runs: draws the layout, runs the Python and logic tests, then `signoff run signoff/ota_cmfb.toml` and `signoff run signoff/hutin.toml` whole, then prints signoff/pending |
+| `make layout` | Draws the OTA and the CMFB with layout/ota_cmfb.py into build/layout/ota.gds and build/layout/cmfb.gds (needs gdstk, `pip install gdstk`) |
+| `make layout-png` | Renders both cells to doc/layout.png with KLayout's Python module |
+| `make crossings` | Runs the short benches at the crossing corners outside CI and rewrites doc/crossings.md |
+| `make review` | Runs the design review's cases outside CI: the neuron with vcmfb started at 0 V and at vdd, and the flip at +0.3 V with the threshold common mode moved by 5 mV either way |
 | `make gmid` | Builds the gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the four corners under build/gmid |
 | `signoff sim signoff/hutin.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 
@@ -97,13 +122,14 @@ You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK und
 | Path | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a block (bias, ota, cmfb, integrator, comparator, phases) and the top level hutin.spice |
+| layout/ | The gdstk script that draws the OTA and the CMFB, and the script that renders them |
 | rtl/sequencer.sv | The sequencer, with its self-checking Icarus bench rtl/sequencer_tb.sv |
-| scripts/ | Sequencer synthesis and its SPICE writer, gm/ID tables, the neuron bench's frame pattern and the plot |
+| scripts/ | Sequencer synthesis and its SPICE writer, gm/ID tables, the neuron bench's frame pattern, the plot, and the crossing runs with their corners (crossings.toml) |
 | benches/ | The column bench, one ngspice deck for each figure, and the post scripts that read their raw files |
 | hutin/ | The raw-file reader and the measurement functions that the post scripts use |
 | tests/ | pytest tests, with the decks they simulate in tests/cases/ |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review table and the design failures met so far |
+| signoff/ | The sign-off configurations (hutin.toml for the neuron, ota_cmfb.toml for the drawn cells), the locked limits and the pending list |
+| doc/ | The design review table, the design failures met so far, the crossings table and the layout picture |
 
 ## Benches
 

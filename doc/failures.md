@@ -53,3 +53,7 @@ The plan budgets 0.4 mV rms for the comparator in the 1 mV noise row. In the CI 
 ## Firing point magnified near full scale
 
 In the CI run of commit af43903 at tt, the differential output at the strobe lay 15.5 mV beyond a +0.3 V threshold at the flip, and 36 mV beyond +0.55 V, while the old flip figure (the flip charge referred through the bracket's slope) read under 10 mV. A scratch deck of three running frames with the packet cells, searching the threshold around a fixed charge at tt, reproduced it: +8 to +16 mV at +0.3 V and more than +24 mV at +0.55 V. Traced at the strobe, the comparator's tail fell from vdd to 30 mV in about 0.1 ns, each input device drew the charge of its new channel from its gate, and the outputs dropped 65 mV in common mode and 26 mV differentially while the threshold pins, behind 1 kohm and 1 pF, dropped 40 mV and 21 mV. The kick grows with each device's gate drive, so it is proportional to the signal, and the outputs and the threshold pins keep different parts of it. Removing the tail precharge alone changed nothing, and separate current-source tails for the two pairs steer fully at 0.55 V, so both were dropped. Each comparator input now carries a dummy of 5/6 of its input device whose channel, held at 0 V by dclk in reset, collapses about 0.1 ns after the tail falls and gives the charge back. The clkc driver was made eight times wider, because a slower tail edge made the comparator alone 1.6 times as sensitive to a common-mode gap (9.7 against 6.2 mV of flip for 5 mV of gap at 0.55 V). The same scratch deck then flipped within 2 mV of the threshold at -0.55, -0.3, 0, +0.3 and +0.55 V. Dummies of the input device's full size overcorrected (-2.2 mV at +0.55 V and +2.5 mV at -0.3 V), and opening the CMFB's p2 switches before the strobe made it worse (-4.4 and +5.9 mV), so that was left out.
+
+## Output common mode at the strobe with column current
+
+With the kickback cancelled, the output common mode at the strobe no longer grows with the output in packet frames (within 0.6 mV of 0.903 V from -0.51 to +0.51 V in the scratch deck above). In the neuron bench, where the column's cells draw common-mode current through the whole integration, it still rises with the number of cells, from 3.5 mV above vocm with no cell to 8.8 mV with eight cells on one side (commit c76b3bd, tt, schematic). That is inside the 50 mV row but over the 2 mV budget, and the comparator turns it into about 0.7 mV of flip for each mV of gap at +0.3 V (flip_cm in `make review`). Frames placed 25 mV from a near-full-scale threshold all fire correctly at tt and ss_hot, so it was left as it is. Its cause has not been isolated.
