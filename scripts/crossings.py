@@ -357,22 +357,25 @@ def write_doc(document, config, benches, corners, bounds, results, run_info):
     return failures, problems
 
 
+def chosen(known, requested, kind):
+    """The requested names in the configuration's order, all when none is requested, None for an unknown one."""
+    if not requested:
+        return known
+    unknown = set(requested) - set(known)
+    if unknown:
+        print(f"crossings: unknown {kind} {sorted(unknown)}", file=sys.stderr)
+        return None
+    return [name for name in known if name in requested]
+
+
 def run(args):
     config = read_toml(CONFIG)
     corners = [corner["name"] for corner in config["corner"]]
     benches = [bench["name"] for bench in config["bench"]]
-    if args.corners:
-        unknown = set(args.corners) - set(corners)
-        if unknown:
-            print(f"crossings: unknown corners {sorted(unknown)}", file=sys.stderr)
-            return 2
-        corners = [corner for corner in corners if corner in args.corners]
-    if args.benches:
-        unknown = set(args.benches) - set(benches)
-        if unknown:
-            print(f"crossings: unknown benches {sorted(unknown)}", file=sys.stderr)
-            return 2
-        benches = [bench for bench in benches if bench in args.benches]
+    corners = chosen(corners, args.corners, "corners")
+    benches = chosen(benches, args.benches, "benches")
+    if corners is None or benches is None:
+        return 2
     bounds = bounds_for(benches)
 
     # Check the tools and the configuration before any run

@@ -133,20 +133,30 @@ You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK und
 
 ## Benches
 
-Each figure has a plain ngspice deck under benches/, listed in signoff/hutin.toml. A deck prints `name = value` lines, and a post script computes with the package hutin what .meas cannot. The CPU times were measured at tt with `time signoff sim signoff/hutin.toml BENCH --corner tt -j 1`, one process a bench, while the other benches ran beside it on the same 8-core machine.
+Each figure has a plain ngspice deck or a command bench under benches/, listed in signoff/hutin.toml. A deck prints `name = value` lines, and a post script computes with the package hutin what .meas cannot. Every bench simulates the OTA and the CMFB as extracted from their layout and the other blocks from their schematics.
 
 | Bench | Figures | Method | CPU at tt |
 |---|---|---|---|
-| settle | settle_ns | A 200 uA packet of 2.85 ns on each side in turn from a defined start, both signs, time from the packet to the last exit from 0.5% of the step | 13 s |
-| loop | ugf_mhz, pm_deg | DC loops closed through 1 GH inductors, Tian's injection at the OTA outputs in differential mode, ugf = f_c/beta | 2 s |
-| cmloop | pm_deg | Tian's injection at vcmfb with the switches held in p2 | 2 s |
-| neuron | wrong_fires, vocm_error_mv, idd_ma | The whole neuron with the sequencer's gate netlist, twelve frames of known charge against thresholds up to plus and minus 0.45 V | 2 min 53 s |
-| flip | flip_error_mv | The whole neuron, one frame a trial, bisection on the packet width at -0.3, 0 and +0.3 V, flip charge referred to the output by the measured gain | 9 min 43 s |
-| mismatch | threshold_error_mv | The blocks without the sequencer, one frame a trial, bisection at +0.57 V, 30 fixed-seed samples | 14 min 25 s |
-| startup | ready_us | Supply ramped in 0.2 us, rst_n released 0.1 us later, 1 us run | 3 min 3 s |
-| noise | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | 5 s |
-| psrr | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | 16 s |
+| settle | settle_ns | A 200 uA packet of 2.85 ns on each side in turn from a defined start, both signs, time from the packet to the last exit from 0.5% of the step | 13 s (a) |
+| loop | ugf_mhz, pm_deg | DC loops closed through 1 GH inductors, Tian's injection at the OTA outputs in differential mode, ugf = f_c/beta | 2 s (a) |
+| cmloop | pm_deg | Tian's injection at vcmfb with the switches held in p2 | 2 s (a) |
+| neuron | wrong_fires, vocm_error_mv, idd_ma | The whole neuron with the sequencer's gate netlist. Twelve frames of known charge against thresholds up to plus and minus 0.45 V, then ten frames of six to eight cells whose thresholds sit 25 mV (30 mV for the +0.45 V case) from their own output on either side. A first pass runs those ten frames after the frame that precedes them, measures each one's output, and places the thresholds before the whole run. A frame that lands more than 1 mV from its place counts as a wrong fire bit. | 13 min 50 s (b) |
+| flip | flip_error_mv | Command bench benches/flip.py, one worker a threshold (-0.55, -0.3, 0, +0.3, +0.55 V). Each trial is the whole neuron from reset, a full-scale frame of each sign, then the searched frame. A gain trial sets a bracket of 25 mV either side of the threshold, and eight steps bisect one side's packet width to 0.2 mV. The error is the output at the strobe (37.4 ns into the frame) at the flip less the threshold at the pins, and the flip charge over the measured Cf is printed beside it. | 64 min (c) |
+| mismatch | threshold_error_mv | The blocks without the sequencer, one frame a trial, bisection at +0.57 V, 30 fixed-seed samples | 14 min 25 s (a) |
+| startup | ready_us | Supply ramped in 0.2 us, rst_n released 0.1 us later, 1 us run | 3 min 3 s (a) |
+| noise | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | 5 s (a) |
+| psrr | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | 16 s (a) |
 
-The benches take 30 min 46 s of CPU at tt together. The whole `bash .ci/run` of commit 5229e29, which runs every row at the corners it names, took 10 min 40 s on 8 cores and 51.6 CPU-minutes.
+The CPU times were measured with `time signoff sim signoff/hutin.toml BENCH --corner tt`:
 
-Design checks that are not rows run outside CI: benches/comparator_check.spice and scripts/comparator_flip.py characterise the comparator alone (decision time, supply current, flip point against threshold and common mode, 10 fixed-seed samples).
+- (a) on commit 5229e29, with every block from its schematic. These benches have not been timed again with the extracted cells, which make the neuron about 2.5 times slower.
+- (b) on commit 84cc566's neuron bench, with the extracted cells.
+- (c) on commit c76b3bd, from the schematics, with eleven trials a search, while other simulations ran beside it. It took 13 min 12 s of wall time on five workers. The bench now takes nine trials a search.
+
+signoff/ota_cmfb.toml runs Magic's and KLayout's DRC on both cells in 7 s, netgen's LVS in 2 s and the extraction in 2 s (CI_RUN_PLACEHOLDER).
+
+`make review` runs, outside CI, `vcmfb_start` at tt and ss_cold (vcmfb started at 0 V and at vdd, frames until the output common mode stays within 2 mV) and `flip_cm` (+0.3 V with the threshold common mode at -5, 0 and +5 mV). Design checks that are not rows also run outside CI: benches/comparator_check.spice and scripts/comparator_flip.py characterise the comparator alone (decision time, supply current, flip point against threshold and common mode, 10 fixed-seed samples).
+
+## Crossings
+
+Each block's shortest bench (settle, loop, cmloop, startup and the comparator check) was run once at the crossing corners that the specification's ranges allow: ss at 1.7 V and 0 C, ff at 1.7 V and 100 C with low passives, ff with high passives and ss with low passives at 1.7 V and 100 C, and sf and fs at 1.7 V at 0 and 100 C. `make crossings` runs them and rewrites doc/crossings.md, which holds the table. In its run on commit ef2d573 with uncommitted changes, whose circuits, layout and short benches equal those of commit 84cc566, with the OTA and the CMFB extracted, every bench met every limit at every crossing. The worst figures were 13.11 ns of settling at fs_hot and 191 MHz of unity-gain frequency at ff with high passives, both beyond the worst CI corners but well inside the limits. The neuron, flip, mismatch, noise and psrr benches are not run at the crossings.
