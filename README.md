@@ -24,32 +24,32 @@ Current sunk from colp raises outp, so the differential output is (Qp - Qn)/Cf, 
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone of commit 5229e29, whose `signoff run signoff/hutin.toml` ended SIGNOFF OPEN. All figures are from the schematic with estimated wire loads, because no block is drawn yet. The worst value over the corners that the row names is shown, with its corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C).
+Every figure below comes from one run: `bash .ci/run` in a clean clone of commit b0b8329, in which `signoff run signoff/ota_cmfb.toml` ended SIGNOFF PASS and `signoff run signoff/hutin.toml` ended SIGNOFF OPEN, open only on the parts listed in signoff/pending. The OTA and the CMFB are simulated as extracted from their layout (capacitance only), and the other blocks from their schematics with estimated wire loads. The worst value over the corners that the row names is shown, with its corner. signoff prints these rows as met on the schematic, because in signoff/hutin.toml the blocks other than the OTA and the CMFB stay schematics, while signoff/ota_cmfb.toml judges the settling row on the extracted cells alone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C).
 
 | Row | Limit | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
-| Integrator settling to 0.5% of a 0.4 V step | at most 20 ns | 11.69 ns | ss_hot | 9.19 ns | met |
-| OTA unity-gain frequency with the integrator load | at least 120 MHz | 247 MHz | ff_hot | 349 MHz | met |
-| Differential loop phase margin | at least 60 deg | 89.4 deg | ff_hot | 92.2 deg | met |
-| CMFB loop phase margin | at least 55 deg | 74.1 deg | ss_hot | 76.1 deg | met |
-| Output common mode, largest distance from 0.9 V | at most 50 mV | 14.8 mV | ss_cold | 9.4 mV | met |
+| Integrator settling to 0.5% of a 0.4 V step | at most 20 ns | 12.27 ns | ss_hot | 9.67 ns | met |
+| OTA unity-gain frequency with the integrator load | at least 120 MHz | 214 MHz | ff_hot | 301 MHz | met |
+| Differential loop phase margin | at least 60 deg | 88.9 deg | ff_hot | 91.6 deg | met |
+| CMFB loop phase margin | at least 55 deg | 75.2 deg | ss_hot | 78.0 deg | met |
+| Output common mode, largest distance from 0.9 V | at most 50 mV | 12.5 mV | ss_cold | 8.0 mV | met |
 | Wrong fire bits, typical corner | 0 | 0 | tt | | met |
 | Wrong fire bits, every corner | 0 | 0 | all four | | met |
-| Firing point against the threshold, charge swept | at most 10 mV | 6.88 mV | tt | | met |
-| Firing-threshold error sigma, 30 samples at +0.57 V | at most 10 mV | 7.14 mV | tt | | met |
-| Total supply current | at most 3 mA | 1.30 mA | tt | | met |
+| Output at the strobe at the flip less the threshold, -0.55 to +0.55 V | at most 10 mV | 3.33 mV | tt, +0.3 V | | met |
+| Firing-threshold error sigma, 30 samples at +0.57 V | at most 10 mV | 7.10 mV | tt | | met |
+| Total supply current | at most 3 mA | 1.32 mA | tt | | met |
 | Start-up, supply ramp to right fire bits | at most 2 us | 0.355 us | ss_cold | 0.235 us | met |
 | Model against transistors | at most 2% | | | | not built, pending |
 | Sequencer bench around the model, and its reset test | 0 | | | | not built, pending |
 | Sequencer through the OpenROAD flow | 0 violations, no negative slack | | | | not built, pending |
-| Integrated output noise, estimated from .noise (stretch) | at most 1 mV rms | 0.961 mV rms | ff_hot | 0.637 mV rms | met |
-| DC supply rejection, worst of 30 samples (stretch) | at least 50 dB | 77.1 dB | tt | | met |
+| Integrated output noise, estimated from .noise (stretch) | at most 1 mV rms | 0.979 mV rms | ff_hot | 0.678 mV rms | met |
+| DC supply rejection, worst of 30 samples (stretch) | at least 50 dB | 77.4 dB | tt, sample 28 | | met |
 
-The binding rows on settling, unity-gain frequency and loop phase margin bind on the extracted layout in the specification. The layout is not drawn yet, so these rows are met on the schematic only, and the item stands in signoff/pending with the other parts not yet built.
+In the same run, signoff/ota_cmfb.toml gave the same settling figures on the extracted cells at every corner, DRC and LVS clean in both cells, 623.7 fF of extracted wiring in the ota cell and 144.0 fF in the cmfb cell, and the missing-contact fault caught by LVS. The CMFB fault (vocm and vbn exchanged on the p1 refresh switches, in the schematic and the layout script) was caught by the output common-mode row, at 161 to 268 mV over the four corners. The flip row's five searches gave +1.45, +3.05, +0.05, -3.33 and -2.20 mV at -0.55, -0.3, 0, +0.3 and +0.55 V. The neuron bench's ten placed frames lay within 0.36 mV of their places at every corner. The whole run took 35 min 43 s on 8 cores and 211 CPU-minutes, over the 30-minute aim. The extracted OTA splits into 194 finger devices, which makes the neuron bench, run twice a corner with the CMFB fault, cost about 14 CPU-minutes a corner, and the flip bench took 27 minutes of wall time beside the other benches.
 
 ![Neuron outputs and fire bits at tt](doc/neuron_tt.png)
 
-The plot shows the twelve frames of the neuron bench at tt on the schematic. It was made by `make` (scripts/plot_neuron.py) on commit 06d20da, whose circuits, benches and scripts equal those of commit 5229e29.
+The plot shows the twenty-two frames of the neuron bench at tt, from the same run's neuron.raw, drawn by scripts/plot_neuron.py.
 
 ## Layout
 
@@ -102,7 +102,7 @@ While rst_n is low the sequencer holds the reset phase and asserts init, which c
 
 ## Using it
 
-You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK under PDK_ROOT (/opt/pdk) and the sign-off command `signoff`. The project relies on `signoff` to judge its figures, and only a run whose last line reads SIGNOFF PASS is signed off. Python 3 needs numpy and pytest, and matplotlib for the plot (`pip install numpy pytest matplotlib`).
+You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK under PDK_ROOT (/opt/pdk) and the sign-off command `signoff`. The project relies on `signoff` to judge its figures, and only a run whose last line reads SIGNOFF PASS is signed off. Python 3 needs numpy, pytest and gdstk, and matplotlib for the plot (`pip install numpy pytest gdstk matplotlib`), and `make layout-png` needs KLayout's Python module.
 
 | Command | What it does |
 |---|---|
@@ -153,7 +153,7 @@ The CPU times were measured with `time signoff sim signoff/hutin.toml BENCH --co
 - (b) on commit 84cc566's neuron bench, with the extracted cells.
 - (c) on commit c76b3bd, from the schematics, with eleven trials a search, while other simulations ran beside it. It took 13 min 12 s of wall time on five workers. The bench now takes nine trials a search.
 
-signoff/ota_cmfb.toml runs Magic's and KLayout's DRC on both cells in 7 s, netgen's LVS in 2 s and the extraction in 2 s (CI_RUN_PLACEHOLDER).
+signoff/ota_cmfb.toml ran Magic's and KLayout's DRC on both cells in 8 s, netgen's LVS in 2 s and the extraction in 2 s in the CI run of commit b0b8329.
 
 `make review` runs, outside CI, `vcmfb_start` at tt and ss_cold (vcmfb started at 0 V and at vdd, frames until the output common mode stays within 2 mV) and `flip_cm` (+0.3 V with the threshold common mode at -5, 0 and +5 mV). Design checks that are not rows also run outside CI: benches/comparator_check.spice and scripts/comparator_flip.py characterise the comparator alone (decision time, supply current, flip point against threshold and common mode, 10 fixed-seed samples).
 
