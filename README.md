@@ -45,7 +45,7 @@ Every figure below comes from one run: `bash .ci/run` in a clean clone of commit
 | Integrated output noise, estimated from .noise (stretch) | at most 1 mV rms | 0.979 mV rms | ff_hot | 0.678 mV rms | met |
 | DC supply rejection, worst of 30 samples (stretch) | at least 50 dB | 77.4 dB | tt, sample 28 | | met |
 
-In the same run, signoff/ota_cmfb.toml gave the same settling figures on the extracted cells at every corner, DRC and LVS clean in both cells, 623.7 fF of extracted wiring in the ota cell and 144.0 fF in the cmfb cell, and the missing-contact fault caught by LVS. The CMFB fault (vocm and vbn exchanged on the p1 refresh switches, in the schematic and the layout script) was caught by the output common-mode row, at 161 to 268 mV over the four corners. The flip row's five searches gave +1.45, +3.05, +0.05, -3.33 and -2.20 mV at -0.55, -0.3, 0, +0.3 and +0.55 V. The neuron bench's ten placed frames lay within 0.36 mV of their places at every corner. The whole run took 35 min 43 s on 8 cores and 211 CPU-minutes, over the 30-minute aim. The extracted OTA splits into 194 finger devices, which makes the neuron bench, run twice a corner with the CMFB fault, cost about 14 CPU-minutes a corner, and the flip bench took 27 minutes of wall time beside the other benches.
+In the same run, signoff/ota_cmfb.toml gave the same settling figures on the extracted cells at every corner, DRC and LVS clean in both cells, 623.7 fF of extracted wiring in the ota cell and 144.0 fF in the cmfb cell, and the missing-contact fault caught by LVS. The CMFB fault (vocm and vbn exchanged on the p1 refresh switches, in the schematic and the layout script) was caught by the output common-mode row, at 161 to 268 mV over the four corners. The flip row's five searches gave +1.45, +3.05, +0.05, -3.33 and -2.20 mV at -0.55, -0.3, 0, +0.3 and +0.55 V. The neuron bench's ten placed frames lay within 0.36 mV of their places at every corner. The whole run took 35 min 43 s on 8 cores and 211 CPU-minutes, over the 30-minute aim. The extracted OTA splits into 194 finger devices, which makes the neuron bench, run twice a corner with the CMFB fault, cost about 14 CPU-minutes a corner, and the flip bench took 18 min 21 s of wall time beside the other benches, against the 15-minute aim.
 
 ![Neuron outputs and fire bits at tt](doc/neuron_tt.png)
 
