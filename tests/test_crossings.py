@@ -35,19 +35,10 @@ def test_garbled_summary_fails():
     assert "ugf_mhz=abc" in reason
 
 
-@pytest.mark.parametrize("values", [(9.0, 21.0), (21.0, 9.0)])
-def test_worst_takes_the_end_nearest_a_maximum(values):
-    least, greatest = min(values), max(values)
-    value, holds = crossings.worst((least, greatest), AT_MOST_20)
-    assert value == 21.0
-    assert not holds
-
-
-@pytest.mark.parametrize("values", [(119.0, 300.0), (300.0, 119.0)])
-def test_worst_takes_the_end_nearest_a_minimum(values):
-    least, greatest = min(values), max(values)
-    value, holds = crossings.worst((least, greatest), AT_LEAST_120)
-    assert value == 119.0
+@pytest.mark.parametrize("bound, values, expected", [(AT_MOST_20, (9.0, 21.0), 21.0), (AT_LEAST_120, (119.0, 300.0), 119.0)])
+def test_worst_takes_the_end_nearest_the_bound(bound, values, expected):
+    value, holds = crossings.worst(values, bound)
+    assert value == expected
     assert not holds
 
 
