@@ -23,9 +23,9 @@ XD4 dclk thn dclk vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1.5 nf=1 ad=2.9 as=2.9 
 
 * dummy drive, two inverters behind clk
 XDB1 dclkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ small first stage keeps the load on clk low
-XDB2 dclkb clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB2 dclkb clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XDB1 for about equal edges
 XDB3 dclk dclkb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=27.5 ps=36.6 $ about 0.5 pF of dummy channel, rises about 0.1 ns after the tail falls
-XDB4 dclk dclkb vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=18.3 ps=18.3
+XDB4 dclk dclkb vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ half of XDB3, pulls the dummies low again in reset
 
 * cross-coupled latch
 XM5 lp ln xp vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.8 um2: 1.8 mV, referred to the input by 0.37, 0.68 mV

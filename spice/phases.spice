@@ -42,9 +42,9 @@ XM13P p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 
 
 * Comparator clock
 XM14N strobeb strobe vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the wide clkc stage
-XM14P strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.6
+XM14P strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.6 $ twice the NMOS for about equal edges
 XM15N clkc strobeb vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 $ sharp edge into the comparator tail: the slower the tail falls, the more a common-mode gap moves the flip
-XM15P clkc strobeb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=36.6 ps=45.8
+XM15P clkc strobeb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=36.6 ps=45.8 $ twice the NMOS; the rising edge starts the evaluation
 
 * Start switch drive
 XM16N initsb init vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

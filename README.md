@@ -57,7 +57,7 @@ The OTA and the CMFB are drawn as two leaf cells by layout/ota_cmfb.py with gdst
 
 ![OTA (left) and CMFB (right)](doc/layout.png)
 
-The OTA has its supply at the top and its ground at the bottom. The nets of the p side (foldp, outp, inp, topp) run on metal3 trunks on the left and those of the n side mirror them on the right, so foldp and foldn extract within 0.3 fF of each other.
+The OTA has its supply at the top and its ground at the bottom. The nets of the p side (foldp, outp, inp, topp) run on metal3 trunks on the left and those of the n side mirror them on the right, so foldp and foldn extract within 0.3 fF of each other (39.9 and 40.2 fF in the CI run of commit b0b8329).
 
 | Group | Where it sits |
 |---|---|
@@ -149,8 +149,8 @@ Each figure has a plain ngspice deck or a command bench under benches/, listed i
 
 The CPU times were measured with `time signoff sim signoff/hutin.toml BENCH --corner tt`:
 
-- (a) on commit 5229e29, with every block from its schematic. These benches have not been timed again with the extracted cells, which make the neuron about 2.5 times slower.
-- (b) on commit 84cc566's neuron bench, with the extracted cells.
+- (a) on commit 5229e29, with every block from its schematic. These benches have not been timed again with the extracted cells, which make every bench slower.
+- (b) on commit 84cc566's neuron bench, with the extracted cells and a 50 ps largest time step. From the schematics, with a 20 ps step, it took 9 min 32 s on commit c76b3bd.
 - (c) on commit c76b3bd, from the schematics, with eleven trials a search, while other simulations ran beside it. It took 13 min 12 s of wall time on five workers. The bench now takes nine trials a search.
 
 signoff/ota_cmfb.toml ran Magic's and KLayout's DRC on both cells in 8 s, netgen's LVS in 2 s and the extraction in 2 s in the CI run of commit b0b8329.
