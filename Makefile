@@ -45,8 +45,23 @@ review: $(SEQUENCER)
 crossings: $(SEQUENCER) layout
 	$(PYTHON) scripts/crossings.py run --signoff $(SIGNOFF) --jobs 3
 
+# Full-scale sweeps on the model with its parameters from the block simulations at tt
+.PHONY: linearity
+linearity: $(SEQUENCER) layout
+	$(PYTHON) scripts/linearity.py --signoff $(SIGNOFF)
+
+# OTA characterisation at the four corners, three runs at a time, into doc/characterisation.md
+.PHONY: characterise
+characterise: layout
+	$(PYTHON) scripts/characterise.py run --signoff $(SIGNOFF) --jobs 3
+
 layout:
 	$(PYTHON) layout/ota_cmfb.py build/layout
+
+# Sequencer through the OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout doc/layout.png

@@ -32,9 +32,9 @@ BASE_WIDTH = 0.5e-9
 NOMINAL_GAIN = 0.12e9
 SMALL_TARGET = 0.15
 
-# Search: 25 mV either side of the estimate, halved eight times to 0.2 mV
+# Search: 25 mV either side of the estimate, halved seven times to 0.4 mV
 MARGIN = 0.025
-STEPS = 8
+STEPS = 7
 LARGEST_BRACKET = 0.3e-3
 
 

@@ -56,7 +56,8 @@ Rcal cal 0 1G
 .control
 set num_threads=1
 save v(outp) v(outn) v(vthp) v(vthn) v(fire) v(vdd) v(cal) v(xdut.cmp) v(xdut.clkc) i(vsp) i(vsn)
-tran 20p 150n 0 50p
+* Steps of at most 100 ps, as in the neuron bench
+tran 20p 150n 0 100p
 
 * Feedback capacitance from the copy
 meas tran vcal find v(cal) at=110n

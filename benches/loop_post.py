@@ -39,8 +39,8 @@ def _check_runs(plots, breaks):
     return freq, run1, run2
 
 
-def differential(plots):
-    """Half-circuit loop gain at the OTA outputs and the feedback factor."""
+def differential_loop(plots):
+    """Frequencies, half-circuit loop gain at the OTA outputs, and the voltage run."""
     freq, run1, run2 = _check_runs(
         plots, (("v(outp)", "v(outp_ota)", 1.0), ("v(outn)", "v(outn_ota)", -1.0))
     )
@@ -51,7 +51,12 @@ def differential(plots):
         ix = 0.5 * (run.get("i(vinjp)") - run.get("i(vinjn)"))
         return vx, ix
 
-    loop = measure.tian_loop_gain(*half(run1), *half(run2))
+    return freq, measure.tian_loop_gain(*half(run1), *half(run2)), run1
+
+
+def differential(plots):
+    """Half-circuit loop gain at the OTA outputs and the feedback factor."""
+    freq, loop, run1 = differential_loop(plots)
     f_c, margin = measure.crossover(freq, loop)
     fed = run1.get("v(colp)") - run1.get("v(coln)")
     out = run1.get("v(outp)") - run1.get("v(outn)")

@@ -48,9 +48,11 @@ set num_threads=1
 save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) v(placed) i(vsp) i(vsn) i(vdd) v(xdut.rsti) v(xdut.cmp) v(xdut.clkc)
 
 * Measure the placed frames' outputs in a first pass, which runs them after the last fixed frame
+* Steps of at most 100 ps gave every frame's output within 0.03 mV of 50 ps
+* steps at tt (both run on commit 3a75b0a), in 15% less time.
 alterparam calibrate=1
 reset
-tran 20p 498n 0 50p
+tran 20p 498n 0 100p
 meas tran vcal_first find v(cal) at=110n
 let cf_first = 1e-13 / vcal_first
 let first = vector(11)
@@ -89,7 +91,7 @@ alterparam out21 = $&value
 let value = first[10]
 alterparam out22 = $&value
 reset
-tran 20p 1000n 0 50p
+tran 20p 1000n 0 100p
 
 * Feedback capacitance from the copy
 meas tran vcal find v(cal) at=110n

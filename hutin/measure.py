@@ -359,6 +359,59 @@ def supply_rejection_db(closed_loop_gain, supply_gain):
     return 20 * math.log10(closed / supply)
 
 
+def gain_db(gain):
+    """A gain in dB, 20 log10 |gain|."""
+    magnitude = abs(_scalar_or_complex(gain, "gain"))
+    if magnitude == 0:
+        raise MeasureError("a zero gain has no value in dB")
+    return 20 * math.log10(magnitude)
+
+
+def common_mode_gain(vic, outp, outn):
+    """Gains from the input common mode to the differential and the common-mode output.
+
+    Simulation characterisation of voltage-mode op-amps, sections 1.4
+    and 1.5. Each is the least-squares slope against vic, of outp - outn
+    and of (outp + outn) / 2. Only mismatch converts the common mode to
+    a differential output, so that gain may be tiny, but it must move.
+    Returns (to_differential, to_common_mode).
+    """
+    vic = _real(vic, "vic")
+    outp = _real(outp, "outp")
+    outn = _real(outn, "outn")
+    _same_length(vic, outp, ("vic", "outp"))
+    _same_length(vic, outn, ("vic", "outn"))
+    if vic.size < 2 or np.ptp(vic) == 0:
+        raise MeasureError("the common-mode sweep needs at least two distinct points")
+    centred = vic - vic.mean()
+
+    def slope(vout):
+        return float(np.sum(centred * (vout - vout.mean())) / np.sum(centred**2))
+
+    to_differential = slope(outp - outn)
+    to_common_mode = slope((outp + outn) / 2)
+    if to_differential == 0:
+        raise MeasureError("outp - outn does not move with the common mode, so the conversion is not decided")
+
+    # Treat a change below the rounding of the outputs as no change
+    if abs(to_common_mode) * np.ptp(vic) <= _ROUNDING * max(np.max(np.abs(outp)), np.max(np.abs(outn))):
+        raise MeasureError("the output common mode does not move with the input, so its gain is not decided")
+    return to_differential, to_common_mode
+
+
+def common_mode_rejection_db(differential_gain, common_mode_gain):
+    """Common-mode rejection 20 log10 |differential_gain / common_mode_gain| in dB.
+
+    Simulation characterisation of voltage-mode op-amps, section 1.5,
+    with the common-mode gain to the differential output.
+    """
+    differential = abs(_scalar_or_complex(differential_gain, "differential_gain"))
+    common = abs(_scalar_or_complex(common_mode_gain, "common_mode_gain"))
+    if differential == 0 or common == 0:
+        raise MeasureError("a zero gain gives no common-mode rejection")
+    return 20 * math.log10(differential / common)
+
+
 def worst(values, sense):
     """Worst of a set of figures and its index.
 

@@ -433,6 +433,77 @@ def test_supply_rejection_divider(divider):
         measure.supply_rejection_db(gain, 0.0)
 
 
+# Gain in dB and common-mode gains
+
+def test_gain_db_divider(divider):
+    _, gain = measure.open_loop_gain(divider[1].get("v(in)"), divider[1].get("v(out)"))
+    expected = 20 * math.log10(GAIN)
+    result = measure.gain_db(gain)
+    print(f"gain = {result:.6g} dB (expected {expected:.6g})")
+    assert result == pytest.approx(expected, abs=1e-6)
+    assert measure.gain_db(-gain) == pytest.approx(expected, abs=1e-6)
+    print("doubled gain:")
+    assert _changed(lambda: measure.gain_db(2 * gain), expected, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.gain_db(0.0)
+    with pytest.raises(MeasureError):
+        measure.gain_db(float("inf"))
+
+
+def test_common_mode_gain_divider(divider):
+    # Take out as outp and in as outn, so out - in = (GAIN - 1) vin and the mean is (GAIN + 1) vin / 2
+    sweep = divider[1]
+    vin, vout = sweep.get("v(in)"), sweep.get("v(out)")
+    expected = (GAIN - 1, (GAIN + 1) / 2)
+    result = measure.common_mode_gain(vin, vout, vin)
+    print(f"common-mode gains = {result} (expected {expected})")
+    assert result == pytest.approx(expected, rel=1e-6)
+
+    # Show that swapped outputs, a doubled output or a swapped sweep is caught
+    print("swapped outputs:")
+    assert _changed(lambda: measure.common_mode_gain(vin, vin, vout), expected, 1e-3)
+    print("doubled outp:")
+    assert _changed(lambda: measure.common_mode_gain(vin, 2 * vout, vin), expected, 1e-3)
+    print("negated sweep:")
+    assert _changed(lambda: measure.common_mode_gain(-vin, vout, vin), expected, 1e-3)
+    print("doubled sweep:")
+    assert _changed(lambda: measure.common_mode_gain(2 * vin, vout, vin), expected, 1e-3)
+
+
+def test_common_mode_gain_rejects(divider):
+    sweep = divider[1]
+    vin, vout = sweep.get("v(in)"), sweep.get("v(out)")
+    with pytest.raises(MeasureError, match="conversion is not decided"):
+        measure.common_mode_gain(vin, vout, vout)
+    with pytest.raises(MeasureError, match="common mode does not move"):
+        measure.common_mode_gain(vin, vout, 1.8 - vout)
+    with pytest.raises(MeasureError, match="two distinct points"):
+        measure.common_mode_gain(np.full_like(vin, 0.4), vout, vin)
+    with pytest.raises(MeasureError):
+        measure.common_mode_gain(vin[:-1], vout, vin)
+    print("equal outputs, a fixed output common mode, a fixed input and unequal lengths raise")
+
+
+def test_common_mode_rejection_divider(divider):
+    sweep = divider[1]
+    vin, vout = sweep.get("v(in)"), sweep.get("v(out)")
+    _, gain = measure.open_loop_gain(vin, vout)
+    to_differential, _ = measure.common_mode_gain(vin, vout, vin)
+    rejection = measure.common_mode_rejection_db(gain, to_differential)
+    expected = 20 * math.log10(GAIN / (1 - GAIN))
+    print(f"common-mode rejection = {rejection:.6g} dB (expected {expected:.6g})")
+    assert rejection == pytest.approx(expected, abs=1e-4)
+
+    print("swapped arguments:")
+    assert _changed(lambda: measure.common_mode_rejection_db(to_differential, gain), expected, 1e-3)
+    print("doubled common-mode gain:")
+    assert _changed(lambda: measure.common_mode_rejection_db(gain, 2 * to_differential), expected, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.common_mode_rejection_db(gain, 0.0)
+    with pytest.raises(MeasureError):
+        measure.common_mode_rejection_db(0.0, to_differential)
+
+
 # Worst of a set
 
 def test_worst_divider_sweep(divider):

@@ -1,0 +1,10 @@
+# Repair after the clock tree
+
+# Time the ports from the built tree
+set ::clock_tree_built 1
+source $::env(HUTIN_SDC)
+
+# Repair and legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose

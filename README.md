@@ -111,6 +111,7 @@ You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK und
 | `make layout` | Draws the OTA and the CMFB with layout/ota_cmfb.py into build/layout/ota.gds and build/layout/cmfb.gds (needs gdstk, `pip install gdstk`) |
 | `make layout-png` | Renders both cells to doc/layout.png with KLayout's Python module |
 | `make crossings` | Runs the short benches at the crossing corners outside CI and rewrites doc/crossings.md |
+| `make characterise` | Characterises the OTA with its loads (offset, open-loop and common-mode gain, unity-gain frequency and phase margin, supply rejection, noise, settling) at the four corners outside CI and rewrites doc/characterisation.md |
 | `make review` | Runs the design review's cases outside CI: the neuron with vcmfb started at 0 V and at vdd, and the flip at +0.3 V with the threshold common mode moved by 5 mV either way |
 | `make gmid` | Builds the gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the four corners under build/gmid |
 | `signoff sim signoff/hutin.toml BENCH --corner tt` | Runs one bench at one corner while designing |
