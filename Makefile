@@ -23,9 +23,11 @@ gmid: build/gmid/nfet_01v8_tt.csv
 build/gmid/nfet_01v8_tt.csv: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py build --out build/gmid --jobs 4
 
-build/neuron_tt.png: $(SEQUENCER) layout scripts/plot_neuron.py benches/neuron.spice
+NEURON_RUN := build/signoff/hutin.sim.neuron/spec/neuron/tt
+
+build/neuron_tt.png: $(SEQUENCER) layout scripts/plot_neuron.py benches/neuron.py
 	$(SIGNOFF) sim $(CONFIG) neuron --corner tt
-	$(PYTHON) scripts/plot_neuron.py build/signoff/hutin.sim.neuron/spec/neuron/tt/neuron.raw $@
+	$(PYTHON) scripts/plot_neuron.py $(NEURON_RUN)/neuron_fixed.raw $(NEURON_RUN)/neuron_placed.raw $@
 
 test: $(SEQUENCER) layout
 	$(PYTHON) -m pytest -q tests

@@ -32,9 +32,11 @@ BASE_WIDTH = 0.5e-9
 NOMINAL_GAIN = 0.12e9
 SMALL_TARGET = 0.15
 
-# Search: 25 mV either side of the estimate, halved seven times to 0.4 mV
+# Search: 25 mV either side of the estimate, halved eight times to 0.2 mV
+# The zero threshold's estimate comes from a trial at +0.15 V, and the running
+# frames leave about 19 mV at zero charge, so the margin must cover that.
 MARGIN = 0.025
-STEPS = 7
+STEPS = 8
 LARGEST_BRACKET = 0.3e-3
 
 

@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from hutin import model, raw  # noqa: E402
+from hutin import model, raw, spicelog  # noqa: E402
 from hutin.measure import MeasureError  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -136,7 +136,7 @@ def simulate(folder, name):
     text = log.read_text(errors="replace")
     if completed.returncode != 0:
         raise MeasureError(f"ngspice exited with {completed.returncode} on {name}, see {log}")
-    model.check_log(text)
+    spicelog.check_log(text)
     return text
 
 

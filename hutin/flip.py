@@ -5,6 +5,7 @@ import math
 import re
 
 from hutin.measure import MeasureError, worst
+from hutin.spicelog import check_log
 
 # Values of the line that a trial deck echoes, in volts, coulombs, farads and seconds
 FIELDS = ("strobe", "decide", "late", "common", "threshold", "charge", "cf", "sampled", "clkc", "cmp", "fire", "supply")
@@ -16,12 +17,8 @@ HIGH_LEVEL = 0.9
 # Two readings of one threshold pin pair may differ by this much (V)
 THRESHOLD_TOLERANCE = 1e-4
 
-# Lines of an ngspice log that make its values worthless
+# The one line of values that a trial deck echoes
 _TRIAL = re.compile(r"^flip_trial\b(.*)$", re.M)
-_FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter",
-    re.I | re.M,
-)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -51,10 +48,7 @@ class Flip:
 
 def parse_trial(text):
     """Values of the one flip_trial line of a trial deck's log."""
-    failure = _FAILURE.search(text)
-    if failure:
-        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
-        raise MeasureError(f"the simulation failed: {line}")
+    check_log(text)
     lines = _TRIAL.findall(text)
     if not lines:
         raise MeasureError("the log has no flip_trial line")

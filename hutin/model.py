@@ -12,13 +12,6 @@ FULL_SCALE = 0.6
 # Smallest packet output that sets Cf (V)
 SMALLEST_PACKET_OUTPUT = 0.2
 
-# Lines of an ngspice log that make its values worthless
-_FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter",
-    re.I | re.M,
-)
-
-
 @dataclasses.dataclass(frozen=True)
 class Integrator:
     """Integrator parameters: Cf and each input's capacitance (F), output offset and common-mode error (V)."""
@@ -47,14 +40,6 @@ class Comparator:
 
     offset: float
     cm: float
-
-
-def check_log(text):
-    """Raise on a log line that makes a simulation's values worthless."""
-    failure = _FAILURE.search(text)
-    if failure:
-        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
-        raise MeasureError(f"the simulation failed: {line}")
 
 
 def records(text, tag, fields):

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from hutin import model
+from hutin import model, spicelog
 from hutin.measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -56,9 +56,9 @@ def test_records_refuses_missing_or_garbled_lines(text):
 
 
 def test_check_log_refuses_a_failed_simulation():
-    model.check_log("Circuit: deck\nmodel_neuron 1 vout 0.5\n")
+    spicelog.check_log("Circuit: deck\nmodel_neuron 1 vout 0.5\n")
     with pytest.raises(MeasureError, match="(?i)timestep too small"):
-        model.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+        spicelog.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
 
 
 def test_closed_loop_gain():

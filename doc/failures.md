@@ -57,3 +57,15 @@ In the CI run of commit af43903 at tt, the differential output at the strobe lay
 ## Output common mode at the strobe with column current
 
 With the kickback cancelled, the output common mode at the strobe no longer grows with the output in packet frames (within 0.6 mV of 0.903 V from -0.51 to +0.51 V in the scratch deck above). In the neuron bench, where the column's cells draw common-mode current through the whole integration, it still rises with the number of cells, from 3.5 mV above vocm with no cell to 8.8 mV with eight cells on one side (commit c76b3bd, tt, schematic). That is inside the 50 mV row but over the 2 mV budget, and the comparator turns it into about 0.7 mV of flip for each mV of gap at +0.3 V (flip_cm in `make review`). Frames placed 25 mV from a near-full-scale threshold all fire correctly at tt and ss_hot, so it was left as it is. Its cause has not been isolated.
+
+## Model bench cell current 13% high
+
+The first column deck of the model bench tied the eight cells' gates straight to the reference diode's node vcell. As the word-line switches closed, the cells' drains pulled vcell up by 13 mV through their gate-drain capacitance, and the cells gave 3.97 uA against the 3.46 uA that the same cells give in the neuron bench, where each gate is a buffered copy of vcell behind 1 kohm. The deck now drives the gates the same way, through one buffered copy and 125 ohm, and gives 3.54 uA at 0.3 V.
+
+## Model 2.4% from the transistors on the column's own effects
+
+With one cell current, the model bench's first agreement was 2.45% at tt. Two effects of the column bench, not of the neuron, made up most of it. The cells' current falls from 3.60 to 3.40 uA as the lines drop from 0.4 to 0.2 V with the common-mode charge, so frames with eight cells on came out 2.5% low in the transistors. And a cell whose word line was on in the frame before has its drain node discharged, so it draws about 3.7 fC from its line as the switches close, which moved single-sided frames after opposite frames by up to 12 mV. The model's column now takes the cell current at three line levels with the line's capacitance, and the charge of each released cell, all from the column deck, and the agreement is 1.25%. The lines' fall also needed the pwl() of a B source to hold its last level, because ngspice extrapolates its last segment, which had driven the word lines to -100 V in the last frame.
+
+## Comparator alone with unequal drive
+
+The model bench's first comparator deck drove the inputs through 100 ohm and the threshold pins through 1 kohm and 1 pF. At a 0.5 V threshold it flipped 55 to 60 mV early, because the kickback that the dummies give back only cancels between pins that see the same impedance. The integrator's outputs have about 1/(beta gm), near 1 kohm, of closed-loop output impedance, so all four pins are now driven through 1 kohm and 1 pF, and the flip lies within 5 mV of the threshold.
