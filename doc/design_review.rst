@@ -95,10 +95,10 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P14
      - The cmp input to the fire register fails single-cycle timing at the slow corner.
      - moderate
-     - Not built yet. The flow's constraints will time cmp from the falling edge with the measured strobe-to-cmp delay and declare a two-cycle setup path to fire.
-     - Listed in signoff/pending under flow.
+     - flow/constraint.sdc times cmp from the falling clock edge with the strobe-to-cmp delay that benches/cmp_delay.spice measured (1.90 ns at ss_hot with a 1 mV input, 0.92 ns at ff_hot at full scale), shorter than the 2.2 to 2.4 ns of the finding, and declares a two-cycle setup and one-cycle hold path from cmp to fire, with its reason beside it.
+     - ``flow``: 1.333 ns of setup and 0.126 ns of hold slack at the slow and fast libraries with a 5% derate, in the CI run of commit 7d78474.
    * - P15
      - A full-scale flip search in running frames overruns the CPU budget as one run.
      - moderate
      - ``flip`` is a command bench that runs each threshold's search as its own worker, one ngspice thread and one folder each, with its bracket set from a first trial's measured gain.
-     - The README's CPU table and the wall time of CI.
+     - The README's CPU table and the wall time of CI. In the CI run of commit 7d78474 the flip bench took 19 min 34 s of wall time beside the other benches, over the 15-minute aim, while the neuron bench's two processes a corner shared the cores.

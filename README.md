@@ -22,9 +22,11 @@ The core is a PMOS-input fully differential folded-cascode OTA with switched-cap
 
 Current sunk from colp raises outp, so the differential output is (Qp - Qn)/Cf, and fire is 1 when outp - outn exceeds vthp - vthn. Full scale is 0.6 V of differential output in either sign.
 
+The datasheet, doc/datasheet.md, describes the neuron for you as a user of the IP: its pins, the frame timing, how to set vcmi, vocm and the threshold, the electrical table over the corners, the OTA characterisation, the main curves, the real-number model and the changes from the classic folded-cascode integrator.
+
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone of commit b0b8329, in which `signoff run signoff/ota_cmfb.toml` ended SIGNOFF PASS and `signoff run signoff/hutin.toml` ended SIGNOFF OPEN, open only on the parts listed in signoff/pending. The OTA and the CMFB are simulated as extracted from their layout (capacitance only), and the other blocks from their schematics with estimated wire loads. The worst value over the corners that the row names is shown, with its corner. signoff prints these rows as met on the schematic, because in signoff/hutin.toml the blocks other than the OTA and the CMFB stay schematics, while signoff/ota_cmfb.toml judges the settling row on the extracted cells alone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C).
+Every figure below comes from one run: `bash .ci/run` in a clean clone of commit 7d78474, in which `signoff run signoff/ota_cmfb.toml` and `signoff run signoff/hutin.toml` both ended SIGNOFF PASS. signoff/pending then held only the datasheet, which a later commit added with these figures. The OTA and the CMFB are simulated as extracted from their layout (capacitance only), and the other blocks from their schematics with estimated wire loads. The worst value over the corners that the row names is shown, with its corner. signoff prints the transistor rows as met on the schematic, because in signoff/hutin.toml the blocks other than the OTA and the CMFB stay schematics, while signoff/ota_cmfb.toml judges the settling row on the extracted cells alone. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C). doc/datasheet.md gives every corner's figure.
 
 | Row | Limit | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
@@ -35,21 +37,26 @@ Every figure below comes from one run: `bash .ci/run` in a clean clone of commit
 | Output common mode, largest distance from 0.9 V | at most 50 mV | 12.5 mV | ss_cold | 8.0 mV | met |
 | Wrong fire bits, typical corner | 0 | 0 | tt | | met |
 | Wrong fire bits, every corner | 0 | 0 | all four | | met |
-| Output at the strobe at the flip less the threshold, -0.55 to +0.55 V | at most 10 mV | 3.33 mV | tt, +0.3 V | | met |
+| Output at the strobe at the flip less the threshold, -0.55 to +0.55 V | at most 10 mV | 3.25 mV | tt, +0.3 V | | met |
 | Firing-threshold error sigma, 30 samples at +0.57 V | at most 10 mV | 7.10 mV | tt | | met |
 | Total supply current | at most 3 mA | 1.32 mA | tt | | met |
 | Start-up, supply ramp to right fire bits | at most 2 us | 0.355 us | ss_cold | 0.235 us | met |
-| Model against transistors | at most 2% | | | | not built, pending |
-| Sequencer bench around the model, and its reset test | 0 | | | | not built, pending |
-| Sequencer through the OpenROAD flow | 0 violations, no negative slack | | | | not built, pending |
+| Model against the transistors, share of full scale | at most 2% | 1.25% | tt | | met |
+| Failed checks of the sequencer bench around the model | 0 | 0 | Icarus | | met |
+| Unknown outputs after reset from unknown state | 0 | 0 | Icarus | | met |
+| Route violations of the sequencer in the OpenROAD flow | 0 | 0 | sky130hd | | met |
+| Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 1.333 ns | slow | | met |
+| Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.126 ns | fast | | met |
 | Integrated output noise, estimated from .noise (stretch) | at most 1 mV rms | 0.979 mV rms | ff_hot | 0.678 mV rms | met |
 | DC supply rejection, worst of 30 samples (stretch) | at least 50 dB | 77.4 dB | tt, sample 28 | | met |
 
-In the same run, signoff/ota_cmfb.toml gave the same settling figures on the extracted cells at every corner, DRC and LVS clean in both cells, 623.7 fF of extracted wiring in the ota cell and 144.0 fF in the cmfb cell, and the missing-contact fault caught by LVS. The CMFB fault (vocm and vbn exchanged on the p1 refresh switches, in the schematic and the layout script) was caught by the output common-mode row, at 161 to 268 mV over the four corners. The flip row's five searches gave +1.45, +3.05, +0.05, -3.33 and -2.20 mV at -0.55, -0.3, 0, +0.3 and +0.55 V. The neuron bench's ten placed frames lay within 0.36 mV of their places at every corner. The whole run took 35 min 43 s on 8 cores and 211 CPU-minutes, over the 30-minute aim. The extracted OTA splits into 194 finger devices, which makes the neuron bench, run twice a corner with the CMFB fault, cost about 14 CPU-minutes a corner, and the flip bench took 18 min 21 s of wall time beside the other benches, against the 15-minute aim.
+In the same run, signoff/ota_cmfb.toml gave the same settling figures on the extracted cells at every corner, DRC and LVS clean in both cells, and the missing-contact fault caught by LVS. The four planted faults were caught: the missing contact column by LVS, vocm and vbn exchanged on the CMFB's p1 refresh switches by the output common-mode row (161 to 268 mV over the corners), one side's Cf halved by the model row (26.7%), and the strobe one tick late by the logic bench (420 failed checks). The flip row's five searches gave +1.47, +2.90, +0.05, -3.25 and -2.22 mV at -0.55, -0.3, 0, +0.3 and +0.55 V, and the neuron bench's ten placed frames lay within 0.19 mV of their places at every corner.
+
+The whole run took 36 min 39 s on 8 cores and 223 CPU-minutes, over the 30-minute aim. `signoff run signoff/hutin.toml` spent 24 min 26 s on the rows and 10 min 40 s on the faults. The rows are bound by CPU (about 176 CPU-minutes on 8 cores), most of it in the neuron bench with its extracted OTA of 194 finger devices at four corners and the flip bench's 45 trials. The faults take that long because signoff gives each of the three faults two cores, so the CMFB fault reruns the neuron bench two corners at a time. The flip bench took 19 min 34 s of wall time beside the other benches, over the 15-minute aim, and 8 min 1 s alone (the CPU table below).
 
 ![Neuron outputs and fire bits at tt](doc/neuron_tt.png)
 
-The plot shows the twenty-two frames of the neuron bench at tt, from the same run's neuron.raw, drawn by scripts/plot_neuron.py.
+The plot shows the neuron bench's frames at tt from the same run, the fixed run up to frame 12 and then the placed run, drawn by scripts/plot_neuron.py.
 
 ## Layout
 
@@ -72,37 +79,9 @@ The OTA has its supply at the top and its ground at the bottom. The nets of the 
 
 In the CMFB, outp and outn cannot be exact mirror images because C1P and C1N sit on a diagonal, so the outp path is 2.9 um longer.
 
-## Ports
-
-| Port | Direction | Level | Use |
-|---|---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V | One supply for the analog blocks and the logic |
-| clk | in | CMOS, 200 MHz | Sequencer clock, eight ticks a frame |
-| rst_n | in | CMOS | Asynchronous reset of the sequencer, active low, released through two flip-flops |
-| iref | in | 10 uA drawn out of the pin | Reference current, sunk by an external source from the reference diode |
-| vcmi | in | 0.4 V | Reset level of the input plates |
-| vocm | in | 0.9 V | Reset level of the output plates and the CMFB target |
-| vthp, vthn | in | vocm plus and minus vth/2 | Differential firing threshold, within full scale |
-| colp, coln | in | 0.15 to 0.4 V | Column lines, held at virtual ground during integration (a 200 uA packet briefly pulls them lower) |
-| integ | out | CMOS | Word-line enable for the column |
-| fire | out | CMOS | Decision bit, one a frame |
-| outp, outn | out | 0.6 to 1.2 V | Integrator outputs, for observation only |
-
-## Frame
-
-| Time in frame | Phase | What happens |
-|---|---|---|
-| 0 to 10 ns | reset | Input plates at vcmi, output plates at vocm, CMFB refresh capacitors charged between vocm and vbn |
-| 10 to 35 ns | integrate | Input plates released first, then output plates, then the word lines |
-| 35 to 37.5 ns | settle | Word lines off, the integrator's lag decays |
-| 37.5 to 40 ns | strobe | The comparator decides and its SR latch holds the result |
-| 45 ns | | The fire register takes the decision on the edge that ends the next frame's first tick |
-
-While rst_n is low the sequencer holds the reset phase and asserts init, which closes the CMFB start switch and sets vcmfb to vbn.
-
 ## Using it
 
-You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK under PDK_ROOT (/opt/pdk) and the sign-off command `signoff`. The project relies on `signoff` to judge its figures, and only a run whose last line reads SIGNOFF PASS is signed off. Python 3 needs numpy, pytest and gdstk, and matplotlib for the plot (`pip install numpy pytest gdstk matplotlib`), and `make layout-png` needs KLayout's Python module.
+You need the machine's tools: ngspice, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD flow under FLOW_HOME (/opt/orfs/flow), the SKY130 PDK under PDK_ROOT (/opt/pdk) and the sign-off command `signoff`. The project relies on `signoff` to judge its figures, and only a run whose last line reads SIGNOFF PASS is signed off. Python 3 needs numpy, pytest and gdstk, and matplotlib for the plots (`pip install numpy pytest gdstk matplotlib`), and `make layout-png` needs KLayout's Python module.
 
 | Command | What it does |
 |---|---|
@@ -110,13 +89,17 @@ You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK und
 | `make test` | Runs what CI runs: draws the layout, runs the Python and logic tests, then `signoff run signoff/ota_cmfb.toml` and `signoff run signoff/hutin.toml` whole, then prints signoff/pending |
 | `make layout` | Draws the OTA and the CMFB with layout/ota_cmfb.py into build/layout/ota.gds and build/layout/cmfb.gds (needs gdstk, `pip install gdstk`) |
 | `make layout-png` | Renders both cells to doc/layout.png with KLayout's Python module |
-| `make crossings` | Runs the short benches at the crossing corners outside CI and rewrites doc/crossings.md |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow on sky130hd into build/flow, and prints its route violations and slacks |
+| `make linearity` | Runs the model bench at tt for the model's parameters, sweeps the model over full scale in 1 mV steps and rewrites doc/linearity.md and doc/linearity.png |
 | `make characterise` | Characterises the OTA with its loads (offset, open-loop and common-mode gain, unity-gain frequency and phase margin, supply rejection, noise, settling) at the four corners outside CI and rewrites doc/characterisation.md |
+| `make crossings` | Runs the short benches at the crossing corners outside CI and rewrites doc/crossings.md |
 | `make review` | Runs the design review's cases outside CI: the neuron with vcmfb started at 0 V and at vdd, and the flip at +0.3 V with the threshold common mode moved by 5 mV either way |
 | `make gmid` | Builds the gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the four corners under build/gmid |
 | `signoff sim signoff/hutin.toml BENCH --corner tt` | Runs one bench at one corner while designing |
 
-`python3 scripts/gmid.py query pfet_01v8_lvt ss_hot 0.5 7` reads one row of the tables (device, corner, L in um, gm/ID). The sizing comments beside the devices quote these tables.
+`python3 scripts/gmid.py query pfet_01v8_lvt ss_hot 0.5 7` reads one row of the tables (device, corner, L in um, gm/ID). The sizing comments beside the devices quote these tables. `python3 scripts/datasheet_plots.py build/signoff/hutin` draws the datasheet's curves from a whole `signoff run` of signoff/hutin.toml.
+
+flow/run.sh runs Yosys inside the flow with TERM set to xterm, because its ABC step waited for ever with TERM unset or dumb on this machine.
 
 ## Files
 
@@ -125,38 +108,42 @@ You need the machine's tools: ngspice, Yosys, Icarus Verilog, the SKY130 PDK und
 | spice/ | One hand-written subcircuit a block (bias, ota, cmfb, integrator, comparator, phases) and the top level hutin.spice |
 | layout/ | The gdstk script that draws the OTA and the CMFB, and the script that renders them |
 | rtl/sequencer.sv | The sequencer, with its self-checking Icarus bench rtl/sequencer_tb.sv |
-| scripts/ | Sequencer synthesis and its SPICE writer, gm/ID tables, the neuron bench's frame pattern, the plot, and the crossing runs with their corners (crossings.toml) |
-| benches/ | The column bench, one ngspice deck for each figure, and the post scripts that read their raw files |
-| hutin/ | The raw-file reader and the measurement functions that the post scripts use |
-| tests/ | pytest tests, with the decks they simulate in tests/cases/ |
+| model/hutin.sv | The real-number SystemVerilog model of the analog core |
+| flow/ | The OpenROAD flow script for the sequencer, its configuration and its constraints |
+| scripts/ | Sequencer synthesis and its SPICE writer, gm/ID tables, the neuron bench's frame patterns, the plots, the linearity sweep, the characterisation, and the crossing runs with their corners (crossings.toml) |
+| benches/ | The column bench, one ngspice deck or command bench for each figure, the Icarus testbenches of the model and the logic, and the post scripts that read their raw files |
+| hutin/ | The raw-file and log readers and the measurement functions that the benches and scripts use |
+| tests/ | pytest tests, with the decks and logs they read in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations (hutin.toml for the neuron, ota_cmfb.toml for the drawn cells), the locked limits and the pending list |
-| doc/ | The design review table, the design failures met so far, the crossings table and the layout picture |
+| doc/ | The datasheet with its curves, the characterisation, linearity and crossings tables, the design review table and the design failures met so far |
 
 ## Benches
 
 Each figure has a plain ngspice deck or a command bench under benches/, listed in signoff/hutin.toml. A deck prints `name = value` lines, and a post script computes with the package hutin what .meas cannot. Every bench simulates the OTA and the CMFB as extracted from their layout and the other blocks from their schematics.
 
-| Bench | Figures | Method | CPU at tt |
-|---|---|---|---|
-| settle | settle_ns | A 200 uA packet of 2.85 ns on each side in turn from a defined start, both signs, time from the packet to the last exit from 0.5% of the step | 13 s (a) |
-| loop | ugf_mhz, pm_deg | DC loops closed through 1 GH inductors, Tian's injection at the OTA outputs in differential mode, ugf = f_c/beta | 2 s (a) |
-| cmloop | pm_deg | Tian's injection at vcmfb with the switches held in p2 | 2 s (a) |
-| neuron | wrong_fires, vocm_error_mv, idd_ma | The whole neuron with the sequencer's gate netlist. Twelve frames of known charge against thresholds up to plus and minus 0.45 V, then ten frames of six to eight cells whose thresholds sit 25 mV (30 mV for the +0.45 V case) from their own output on either side. A first pass runs those ten frames after the frame that precedes them, measures each one's output, and places the thresholds before the whole run. A frame that lands more than 1 mV from its place counts as a wrong fire bit. | 13 min 50 s (b) |
-| flip | flip_error_mv | Command bench benches/flip.py, one worker a threshold (-0.55, -0.3, 0, +0.3, +0.55 V). Each trial is the whole neuron from reset, a full-scale frame of each sign, then the searched frame. A gain trial sets a bracket of 25 mV either side of the threshold, and eight steps bisect one side's packet width to 0.2 mV. The error is the output at the strobe (37.4 ns into the frame) at the flip less the threshold at the pins, and the flip charge over the measured Cf is printed beside it. | 64 min (c) |
-| mismatch | threshold_error_mv | The blocks without the sequencer, one frame a trial, bisection at +0.57 V, 30 fixed-seed samples | 14 min 25 s (a) |
-| startup | ready_us | Supply ramped in 0.2 us, rst_n released 0.1 us later, 1 us run | 3 min 3 s (a) |
-| noise | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | 5 s (a) |
-| psrr | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | 16 s (a) |
+| Bench | In CI | Figures | Method | CPU at tt |
+|---|---|---|---|---|
+| settle | yes | settle_ns | A 200 uA packet of 2.85 ns on each side in turn from a defined start, both signs, time from the packet to the last exit from 0.5% of the step | @settle@ |
+| loop | yes | ugf_mhz, pm_deg | DC loops closed through 1 GH inductors, Tian's injection at the OTA outputs in differential mode, ugf = f_c/beta | @loop@ |
+| cmloop | yes | pm_deg | Tian's injection at vcmfb with the switches held in p2 | @cmloop@ |
+| neuron | yes | wrong_fires, vocm_error_mv, idd_ma | Command bench benches/neuron.py, the whole neuron with the sequencer's gate netlist in two runs side by side. One runs twelve frames of known charge against thresholds up to plus and minus 0.45 V. The other runs the last of them again and then ten frames of six to eight cells whose thresholds sit 25 mV (30 mV for the +0.45 V case) from their own output on either side, placed from a first pass of the same frames. A frame that lands more than 1 mV from its place counts as a wrong fire bit. | @neuron@ |
+| flip | yes | flip_error_mv | Command bench benches/flip.py, one worker a threshold (-0.55, -0.3, 0, +0.3, +0.55 V). Each trial is the whole neuron from reset, a full-scale frame of each sign, then the searched frame. A gain trial sets a bracket of 25 mV either side of the threshold, and eight steps bisect one side's packet width to 0.2 mV. The error is the output at the strobe (37.4 ns into the frame) at the flip less the threshold at the pins, and the flip charge over the measured Cf is printed beside it. | @flip@ |
+| mismatch | yes | threshold_error_mv | The blocks without the sequencer, one frame a trial, bisection at +0.57 V, 30 fixed-seed samples | @mismatch@ |
+| startup | yes | ready_us | Supply ramped in 0.2 us, rst_n released 0.1 us later, 1 us run | @startup@ |
+| noise | yes | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | @noise@ |
+| psrr | yes | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | @psrr@ |
+| model | yes | agreement_pct | Command bench benches/model.py. Block simulations set the model's parameters (integrator packets, the loop, the column's cells at three line levels, the comparator alone), then the transistor neuron and the model in Icarus run the same eight charges after an empty frame. Two workers. | @model@ |
+| logic | yes | failures, unknown_outputs | Command bench benches/logic.py, the self-checking Icarus bench benches/logic_tb.sv of rtl/sequencer.sv around the model, 24 frames and a reset from unknown state | @logic@ |
+| flow | yes | route_violations, setup_slack_ns, hold_slack_ns | Command bench flow/run.sh, the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast libraries with a 5% derate | @flow@ |
+| gain | no | offset_mv, open_loop_gain_db | Unity-gain offset, then the open-loop gain with the loop broken at DC around it (`make characterise`) | @gain@ |
+| cmgain | no | cm_gain_db, cm_to_cm_gain_db, cmrr_db | As gain, then the input common mode swept (`make characterise`) | @cmgain@ |
+| cmp_delay | no | cmp_delay_ns | The comparator and the phases block with the sequencer's gates, falling clock edge to cmp at 1 mV of input | not timed |
 
-The CPU times were measured with `time signoff sim signoff/hutin.toml BENCH --corner tt`:
+@CPUNOTES@
 
-- (a) on commit 5229e29, with every block from its schematic. These benches have not been timed again with the extracted cells, which make every bench slower.
-- (b) on commit 84cc566's neuron bench, with the extracted cells and a 50 ps largest time step. From the schematics, with a 20 ps step, it took 9 min 32 s on commit c76b3bd.
-- (c) on commit c76b3bd, from the schematics, with eleven trials a search, while other simulations ran beside it. It took 13 min 12 s of wall time on five workers. The bench now takes nine trials a search.
+signoff/ota_cmfb.toml ran Magic's and KLayout's DRC on both cells in 4 s, netgen's LVS in 1 s and the extraction in 1 s in the CI run of commit 25c8e23.
 
-signoff/ota_cmfb.toml ran Magic's and KLayout's DRC on both cells in 8 s, netgen's LVS in 2 s and the extraction in 2 s in the CI run of commit b0b8329.
-
-`make review` runs, outside CI, `vcmfb_start` at tt and ss_cold (vcmfb started at 0 V and at vdd, frames until the output common mode stays within 2 mV) and `flip_cm` (+0.3 V with the threshold common mode at -5, 0 and +5 mV). Design checks that are not rows also run outside CI: benches/comparator_check.spice and scripts/comparator_flip.py characterise the comparator alone (decision time, supply current, flip point against threshold and common mode, 10 fixed-seed samples).
+`make review` runs, outside CI, `vcmfb_start` at tt and ss_cold (vcmfb started at 0 V and at vdd, frames until the output common mode stays within 2 mV) and `flip_cm` (+0.3 V with the threshold common mode at -5, 0 and +5 mV). Design checks that are not rows also run outside CI: benches/comparator_check.spice and scripts/comparator_flip.py characterise the comparator alone (decision time, supply current, flip point against threshold and common mode, 10 fixed-seed samples), and benches/cmp_delay.spice gives the strobe-to-cmp delay that flow/constraint.sdc uses.
 
 ## Crossings
 
