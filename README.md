@@ -2,7 +2,7 @@
 
 HUTIN is a charge-integrating column neuron for an analog matrix-vector accelerator on SKY130, designed at transistor level. It integrates the differential current of one synapse column for 25 ns, compares the integrated voltage with a differential threshold, and fires one decision bit every 40 ns at a 25 MHz frame rate from a 200 MHz clock. It runs from one 1.7 to 1.9 V supply over 0 to 100 C.
 
-The core is a PMOS-input fully differential folded-cascode OTA with switched-capacitor common-mode feedback (CMFB), carried to 1.8 V. The design rests on a split reset: the input plates of the feedback capacitors return to vcmi (0.4 V) and the output plates to vocm (0.9 V), so the PMOS pair and its tail stay saturated at 1.7 V when slow and cold while the outputs swing about mid-supply. The input plates are released a gate delay before the output plates, so the charge that the output-plate switches release cannot change the charge held on the input plates. A StrongARM comparator with a second input pair on the threshold pins compares the two differences directly, without a subtractor. Each of its four inputs carries a gate dummy that gives back, a buffer delay after the tail falls, the channel charge that its input device draws at the strobe, so the kickback neither magnifies the threshold nor depends on how the threshold pins are driven.
+The core is a PMOS-input fully differential folded-cascode OTA with switched-capacitor common-mode feedback (CMFB), carried to 1.8 V. The design rests on a split reset: the input plates of the feedback capacitors return to vcmi (0.4 V) and the output plates to vocm (0.9 V), so the PMOS pair and its tail stay saturated at 1.7 V when slow and cold while the outputs swing about mid-supply. The input plates are released a gate delay before the output plates, so the charge that the output-plate switches release cannot change the charge held on the input plates. A StrongARM comparator with a second input pair on the threshold pins compares the two differences directly, without a subtractor. Each of its four inputs carries a gate dummy that gives back, a buffer delay after the tail falls, the channel charge that its input device draws at the strobe, so the kickback does not magnify the threshold. The cancellation holds while the threshold pins see about the integrator's own output impedance (1 kohm and 1 pF in the benches), because the comparator alone driven through 100 ohm at its inputs and 1 kohm at its threshold pins flipped 55 to 60 mV early at 0.5 V.
 
 ```
  column (bench)          integrator                          comparator            sequencer
@@ -123,23 +123,28 @@ Each figure has a plain ngspice deck or a command bench under benches/, listed i
 
 | Bench | In CI | Figures | Method | CPU at tt |
 |---|---|---|---|---|
-| settle | yes | settle_ns | A 200 uA packet of 2.85 ns on each side in turn from a defined start, both signs, time from the packet to the last exit from 0.5% of the step | @settle@ |
-| loop | yes | ugf_mhz, pm_deg | DC loops closed through 1 GH inductors, Tian's injection at the OTA outputs in differential mode, ugf = f_c/beta | @loop@ |
-| cmloop | yes | pm_deg | Tian's injection at vcmfb with the switches held in p2 | @cmloop@ |
-| neuron | yes | wrong_fires, vocm_error_mv, idd_ma | Command bench benches/neuron.py, the whole neuron with the sequencer's gate netlist in two runs side by side. One runs twelve frames of known charge against thresholds up to plus and minus 0.45 V. The other runs the last of them again and then ten frames of six to eight cells whose thresholds sit 25 mV (30 mV for the +0.45 V case) from their own output on either side, placed from a first pass of the same frames. A frame that lands more than 1 mV from its place counts as a wrong fire bit. | @neuron@ |
-| flip | yes | flip_error_mv | Command bench benches/flip.py, one worker a threshold (-0.55, -0.3, 0, +0.3, +0.55 V). Each trial is the whole neuron from reset, a full-scale frame of each sign, then the searched frame. A gain trial sets a bracket of 25 mV either side of the threshold, and eight steps bisect one side's packet width to 0.2 mV. The error is the output at the strobe (37.4 ns into the frame) at the flip less the threshold at the pins, and the flip charge over the measured Cf is printed beside it. | @flip@ |
-| mismatch | yes | threshold_error_mv | The blocks without the sequencer, one frame a trial, bisection at +0.57 V, 30 fixed-seed samples | @mismatch@ |
-| startup | yes | ready_us | Supply ramped in 0.2 us, rst_n released 0.1 us later, 1 us run | @startup@ |
-| noise | yes | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | @noise@ |
-| psrr | yes | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | @psrr@ |
-| model | yes | agreement_pct | Command bench benches/model.py. Block simulations set the model's parameters (integrator packets, the loop, the column's cells at three line levels, the comparator alone), then the transistor neuron and the model in Icarus run the same eight charges after an empty frame. Two workers. | @model@ |
-| logic | yes | failures, unknown_outputs | Command bench benches/logic.py, the self-checking Icarus bench benches/logic_tb.sv of rtl/sequencer.sv around the model, 24 frames and a reset from unknown state | @logic@ |
-| flow | yes | route_violations, setup_slack_ns, hold_slack_ns | Command bench flow/run.sh, the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast libraries with a 5% derate | @flow@ |
-| gain | no | offset_mv, open_loop_gain_db | Unity-gain offset, then the open-loop gain with the loop broken at DC around it (`make characterise`) | @gain@ |
-| cmgain | no | cm_gain_db, cm_to_cm_gain_db, cmrr_db | As gain, then the input common mode swept (`make characterise`) | @cmgain@ |
+| settle | yes | settle_ns | A 200 uA packet of 2.85 ns on each side in turn from a defined start, both signs, time from the packet to the last exit from 0.5% of the step | 41 s |
+| loop | yes | ugf_mhz, pm_deg | DC loops closed through 1 GH inductors, Tian's injection at the OTA outputs in differential mode, ugf = f_c/beta | 5 s |
+| cmloop | yes | pm_deg | Tian's injection at vcmfb with the switches held in p2 | 4 s |
+| neuron | yes | wrong_fires, vocm_error_mv, idd_ma | Command bench benches/neuron.py, the whole neuron with the sequencer's gate netlist in two runs side by side. One runs twelve frames of known charge against thresholds up to plus and minus 0.45 V. The other runs the last of them again and then ten frames of six to eight cells whose thresholds sit 25 mV (30 mV for the +0.45 V case) from their own output on either side, placed from a first pass of the same frames. A frame that lands more than 1 mV from its place counts as a wrong fire bit. | 8 min 7 s (4 min 48 s of wall time on two threads) |
+| flip | yes | flip_error_mv | Command bench benches/flip.py, one worker a threshold (-0.55, -0.3, 0, +0.3, +0.55 V). Each trial is the whole neuron from reset, a full-scale frame of each sign, then the searched frame. A gain trial sets a bracket of 25 mV either side of the threshold, and eight steps bisect one side's packet width to 0.2 mV. The error is the output at the strobe (37.4 ns into the frame) at the flip less the threshold at the pins, and the flip charge over the measured Cf is printed beside it. | 40 min 55 s (8 min 39 s of wall time on five workers) |
+| mismatch | yes | threshold_error_mv | The blocks without the sequencer, one frame a trial, bisection at +0.57 V, 30 fixed-seed samples | 31 min 35 s (4 min 45 s of wall time on eight workers) |
+| startup | yes | ready_us | Supply ramped in 0.2 us, rst_n released 0.1 us later, 1 us run | 4 min 54 s |
+| noise | yes | output_noise_mvrms | .noise of the integrator in integration and of the comparator's input stage, plus reset kT/C. It is an estimate from .noise, because ngspice has no periodic noise analysis | 15 s |
+| psrr | yes | psrr_db | DC supply sweep of the OTA in unity gain, 30 fixed-seed samples | 40 s |
+| model | yes | agreement_pct | Command bench benches/model.py. Block simulations set the model's parameters (integrator packets, the loop, the column's cells at three line levels, the comparator alone), then the transistor neuron and the model in Icarus run the same eight charges after an empty frame. Two workers. | 3 min 3 s (2 min 7 s of wall time on two workers) (a) |
+| logic | yes | failures, unknown_outputs | Command bench benches/logic.py, the self-checking Icarus bench benches/logic_tb.sv of rtl/sequencer.sv around the model, 24 frames and a reset from unknown state | 1.2 s |
+| flow | yes | route_violations, setup_slack_ns, hold_slack_ns | Command bench flow/run.sh, the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast libraries with a 5% derate | 1 min 37 s |
+| gain | no | offset_mv, open_loop_gain_db | Unity-gain offset, then the open-loop gain with the loop broken at DC around it (`make characterise`) | 9 s, or 236 s with 30 samples (b) |
+| cmgain | no | cm_gain_db, cm_to_cm_gain_db, cmrr_db | As gain, then the input common mode swept (`make characterise`) | 13 s, or 291 s with 30 samples (b) |
 | cmp_delay | no | cmp_delay_ns | The comparator and the phases block with the sequencer's gates, falling clock edge to cmp at 1 mV of input | not timed |
 
-@CPUNOTES@
+The CPU times are the user time of `signoff sim signoff/hutin.toml BENCH --corner tt`, measured on commit 7d78474 with the OTA and the CMFB extracted, while some of the other benches ran beside them, except:
+
+- (a) on commit 3a75b0a with the model bench's uncommitted first version, whose simulations are those of commit 7d78474;
+- (b) by `make characterise` on commit 3a75b0a with uncommitted changes, whose circuits and benches are those of commit 7d78474.
+
+The benches that CI runs take 92 CPU-minutes at tt. The whole CI run, with every corner and the four faults, took 223 CPU-minutes.
 
 signoff/ota_cmfb.toml ran Magic's and KLayout's DRC on both cells in 4 s, netgen's LVS in 1 s and the extraction in 1 s in the CI run of commit 25c8e23.
 

@@ -38,13 +38,13 @@ The sequencer counts eight ticks of 5 ns, so every phase boundary falls on a clo
 | 37.5 to 40 ns | strobe | The comparator clock rises on the falling clock edge in tick 7 and the SR latch takes the decision. |
 | 45 ns | | The fire register takes the decision at the rising edge that ends the next frame's first tick, so fire changes once a frame. |
 
-While rst_n is low, the sequencer holds the reset phase and asserts init, which closes the CMFB's start switch and sets its control node to vbn. The first frame starts 7.5 to 12.5 ns after rst_n rises, on the rising edge after the reset synchroniser releases.
+While rst_n is low, the sequencer holds the reset phase and asserts init, which closes the CMFB's start switch and sets its control node to vbn. The first frame starts at the second rising clock edge after rst_n rises, once the reset synchroniser has released.
 
 ## Setting the references
 
 Drive vcmi at 0.4 V and vocm at 0.9 V from low-impedance sources (the benches use 100 ohm with 10 pF of decoupling). vcmi sets where the column lines start each frame. It is low so that the PMOS input pair and its tail stay saturated at 1.7 V when slow and cold. The lines then fall with the column's common-mode charge, by (Qp + Qn)/2 over about 1.8 pF per side (the integrator's input and 0.5 pF of column wire), so keep the column's common-mode current at 14 uA or less to hold the lines above 0.15 V.
 
-Set the threshold as vthp = vocm + vth/2 and vthn = vocm - vth/2, with vth within full scale. The comparator compares outp - outn with vthp - vthn in two input pairs summed in the same branches, so the threshold pins load nothing at DC, but each pair's gain depends on its own common mode. Keep the threshold pins' common mode at vocm. A common-mode gap between the outputs and the threshold pins moves the flip by about vth times the gap times a coefficient, which the comparator alone gives as -2.6 /V at tt. The benches drive the threshold pins through 1 kohm and 1 pF.
+Set the threshold as vthp = vocm + vth/2 and vthn = vocm - vth/2, with vth within full scale. The comparator compares outp - outn with vthp - vthn in two input pairs summed in the same branches, so the threshold pins load nothing at DC, but each pair's gain depends on its own common mode. Keep the threshold pins' common mode at vocm, and drive them through about 1 kohm, near the integrator's closed-loop output impedance, because the comparator's kickback cancels only between pins driven alike (doc/failures.md). A common-mode gap between the outputs and the threshold pins moves the flip by about vth times the gap times a coefficient, which the comparator alone gives as -2.6 /V at tt.
 
 Draw 10 uA out of iref with a current source, as the benches do.
 
@@ -166,7 +166,7 @@ The classic fully differential folded-cascode integrator has an NMOS input pair,
 | Transistor CMFB and bias | No ideal source stands in the IP. A cascode bias generator makes every bias from iref, and vbn comes from a replica of the OTA's sink and cascode branch, so it equals the CMFB control level that the OTA needs. The switched-capacitor CMFB refreshes from vocm and vbn, and a start switch with a half-size dummy joins its control node to vbn while init is high, so every start is defined. |
 | Half of the sinks on the CMFB's control node | The CMFB then corrects the output common mode with a loop of about 75 deg of margin, and a replica error reaches the output only doubled. |
 | Two-pair StrongARM comparator | The threshold is compared in the comparator's second input pair, summed in the same branches, so no subtractor or extra settling stands between the integrator and the decision. |
-| Kickback dummies on all four comparator inputs | Each input device draws channel charge from its gate as the tail falls, in proportion to its gate drive. A dummy on each input gives that charge back a buffer delay later, so the kickback neither moves the flip with the threshold nor depends on how the threshold pins are driven. |
+| Kickback dummies on all four comparator inputs | Each input device draws channel charge from its gate as the tail falls, in proportion to its gate drive. A dummy on each input gives that charge back a buffer delay later, so the kickback does not move the flip with the threshold, as long as the threshold pins see about the integrator's own output impedance (about 1 kohm). |
 | Cf of 1.2 pF per side | It keeps the feedback factor at 0.5 or more against 0.5 pF of column wire and the OTA's input, and makes full scale 0.72 pC. |
 
 ## Layout
