@@ -137,9 +137,11 @@ Each figure has a plain ngspice deck or a command bench under benches/, listed i
 | flow | yes | route_violations, setup_slack_ns, hold_slack_ns | Command bench flow/run.sh, the sequencer through the stock OpenROAD flow on sky130hd at the slow and fast libraries with a 5% derate | 1 min 37 s |
 | gain | no | offset_mv, open_loop_gain_db | Unity-gain offset, then the open-loop gain with the loop broken at DC around it (`make characterise`) | 9 s, or 236 s with 30 samples (b) |
 | cmgain | no | cm_gain_db, cm_to_cm_gain_db, cmrr_db | As gain, then the input common mode swept (`make characterise`) | 13 s, or 291 s with 30 samples (b) |
-| cmp_delay | no | cmp_delay_ns | The comparator and the phases block with the sequencer's gates, falling clock edge to cmp at 1 mV of input | not timed |
+| cmp_delay | no | cmp_delay_ns | The comparator and the phases block with the sequencer's gates, falling clock edge to cmp at 1 mV of input | 37 s |
+| vcmfb_start | no | frames to settle | The whole neuron with vcmfb started at 0 V and at vdd, frames until the output common mode stays within 2 mV (`make review`) | 8 min 11 s |
+| flip_cm | no | flip errors | The flip search at +0.3 V with the threshold common mode at -5, 0 and +5 mV, one worker each (`make review`) | 28 min 41 s (12 min 45 s of wall time on three workers) |
 
-The CPU times are the user time of `signoff sim signoff/hutin.toml BENCH --corner tt`, measured on commit 7d78474 with the OTA and the CMFB extracted, while some of the other benches ran beside them, except:
+The CPU times are the user time of `signoff sim signoff/hutin.toml BENCH --corner tt`, measured on commit 7d78474 (cmp_delay, vcmfb_start and flip_cm on commit 68a738f, whose benches are the same) with the OTA and the CMFB extracted, while some of the other benches or a CI run ran beside them, except:
 
 - (a) on commit 3a75b0a with the model bench's uncommitted first version, whose simulations are those of commit 7d78474;
 - (b) by `make characterise` on commit 3a75b0a with uncommitted changes, whose circuits and benches are those of commit 7d78474.
