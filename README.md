@@ -52,7 +52,7 @@ Every figure below comes from one run: `bash .ci/run` in a clean clone of commit
 
 In the same run, signoff/ota_cmfb.toml gave the same settling figures on the extracted cells at every corner, DRC and LVS clean in both cells, and the missing-contact fault caught by LVS. The four planted faults were caught: the missing contact column by LVS, vocm and vbn exchanged on the CMFB's p1 refresh switches by the output common-mode row (161 to 268 mV over the corners), one side's Cf halved by the model row (26.7%), and the strobe one tick late by the logic bench (420 failed checks). The flip row's five searches gave +1.47, +2.90, +0.05, -3.25 and -2.22 mV at -0.55, -0.3, 0, +0.3 and +0.55 V, and the neuron bench's ten placed frames lay within 0.19 mV of their places at every corner.
 
-The whole run took 36 min 39 s on 8 cores and 223 CPU-minutes, over the 30-minute aim. `signoff run signoff/hutin.toml` spent 24 min 26 s on the rows and 10 min 40 s on the faults. The rows are bound by CPU (about 176 CPU-minutes on 8 cores), most of it in the neuron bench with its extracted OTA of 194 finger devices at four corners and the flip bench's 45 trials. The faults take that long because signoff gives each of the three faults two cores, so the CMFB fault reruns the neuron bench two corners at a time. The flip bench took 19 min 34 s of wall time beside the other benches, over the 15-minute aim, and 8 min 1 s alone (the CPU table below).
+The whole run took 36 min 39 s on 8 cores and 223 CPU-minutes, over the 30-minute aim. `signoff run signoff/hutin.toml` spent 24 min 26 s on the rows and 10 min 40 s on the faults. The rows are bound by CPU (about 176 CPU-minutes on 8 cores), most of it in the neuron bench with its extracted OTA of 194 finger devices at four corners and the flip bench's 45 trials. The faults take that long because signoff gives each of the three faults two cores, so the CMFB fault reruns the neuron bench two corners at a time. The flip bench took 19 min 34 s of wall time beside the other benches, over the 15-minute aim, and 8 min 39 s when timed for the CPU table below. The same CI on commit d96ea7c, whose circuits and benches are those of commit 7d78474 and whose figures came out the same, took 27 min 11 s and 162 CPU-minutes (17 min 46 s on the rows and 8 min 9 s on the faults), so the wall time of CI on this machine varied by a third between runs of the same benches.
 
 ![Neuron outputs and fire bits at tt](doc/neuron_tt.png)
 
