@@ -60,6 +60,7 @@ characterise: layout
 layout:
 	$(PYTHON) layout/ota_cmfb.py build/layout
 	$(PYTHON) layout/bias.py build/layout
+	$(PYTHON) layout/integrator.py build/layout
 
 # Sequencer through the OpenROAD flow, into build/flow
 .PHONY: flow

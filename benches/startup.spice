@@ -45,7 +45,10 @@ Vsn coln coln_column 0
 Xcolumn colp_column coln_column integ vdd 0 vcell vpacket vcell vcell vcell vcell 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
 
 * Feedback capacitor copy for the integrator gain
-XCcal cal 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
+XCcal1 cal 0 sky130_fd_pr__cap_mim_m3_1 W=12.18 L=12.18
+XCcal2 cal 0 sky130_fd_pr__cap_mim_m3_1 W=12.18 L=12.18
+XCcal3 cal 0 sky130_fd_pr__cap_mim_m3_1 W=12.18 L=12.18
+XCcal4 cal 0 sky130_fd_pr__cap_mim_m3_1 W=12.18 L=12.18
 Ical 0 cal PULSE(0 1u 210n 0.1n 0.1n 100n 1)
 Rcal cal 0 1G
 Cfire fire 0 5f
