@@ -61,6 +61,8 @@ layout:
 	$(PYTHON) layout/ota_cmfb.py build/layout
 	$(PYTHON) layout/bias.py build/layout
 	$(PYTHON) layout/integrator.py build/layout
+	$(PYTHON) layout/comparator.py build/layout
+	$(PYTHON) layout/phases.py build/layout
 
 # Sequencer through the OpenROAD flow, into build/flow
 .PHONY: flow

@@ -2,11 +2,15 @@ HUTIN strobe to cmp delay
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/sequencer/sequencer.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/phases.spice
 
 * Supply
 Vdd vdd 0 {vdd}
+Vocm vocm 0 0.9
+Iref iref 0 10u
+Xbias vdd 0 iref vbp vbpc vbnc vbn bias
 
 * Clock and reset, 100 ps edges through 100 ohm
 * rst_n rises at 12.5 ns, so the frames start at 20 ns and the strobe opens
@@ -41,8 +45,8 @@ Cthn thn 0 1p
 * the strobe passes the same buffer here on its way to the phases block.
 Xseq vdd 0 clk rst_n cmp rst integ strobe_core init fire sequencer
 Xport strobe_core 0 0 vdd vdd strobe sky130_fd_sc_hd__clkdlybuf4s15_1
-Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw phases
-Xcmp vdd 0 inp inn thp thn clkc cmp cmpb comparator
+Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb phases
+Xcmp vdd 0 inp inn thp thn vocm vbn clkc zero zerob load loadb sense senseb cmp cmpb comparator
 Cwire cmp 0 5f $ estimated wiring from the latch to the sequencer's input buffer
 Cfire fire 0 5f
 

@@ -2,54 +2,71 @@
 .param vdd=1.8
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/bias.spice
+.include ../spice/phases.spice
 .include ../spice/comparator.spice
 .options method=gear reltol=1e-4
 
-* supply and clock
+* Supplies, the comparator's own, and the bias
 vdd vdd 0 {vdd}
-vclk clks 0 PULSE(0 {vdd} 37.45n 100p 100p 2.4n 40n)
-rclk clks clk 200
+vddcmp vddcmp 0 {vdd}
+iref iref 0 10u
+vocm vocm 0 0.9
+xbias vdd 0 iref vbp vbpc vbnc vbn bias
+
+* Frame phases as the sequencer times them, 100 ps edges through 100 ohm
+vrst rsts 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 40n)
+rrst rsts rst 100
+vint ints 0 PULSE(0 {vdd} 10n 0.1n 0.1n 24.9n 40n)
+rint ints integ 100
+vstb stbs 0 PULSE(0 {vdd} 37.5n 0.1n 0.1n 2.4n 40n)
+rstb stbs strobe 100
+vini init 0 0
+xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb phases
 
 * Frames: 0 sets q low, 1 and 2 take the delay at +2 and -2 mV, 3 to 8 are the fixed cases
-* (vth +0.3 V, -0.57 V and +0.57 V, input 5 mV above then below). Levels move at 2 ns into each frame.
+* (vth +0.3 V, -0.57 V and +0.57 V, input 5 mV above then below). Levels move 2 ns into each frame.
 .param d1=2m d2=-2m
 .param t3=0.3 i3=0.305 t4=0.3 i4=0.295
 .param t5=-0.57 i5=-0.565 t6=-0.57 i6=-0.575
 .param t7=0.57 i7=0.575 t8=0.57 i8=0.565
-vinp inps 0 dc 0 ac 0 PWL(0 0.899 42n 0.899 42.1n {0.9+d1/2} 82n {0.9+d1/2} 82.1n {0.9+d2/2}
+vinp inps 0 dc 0 ac 0 PWL(0 0.89 42n 0.89 42.1n {0.9+d1/2} 82n {0.9+d1/2} 82.1n {0.9+d2/2}
 + 122n {0.9+d2/2} 122.1n {0.9+i3/2} 162n {0.9+i3/2} 162.1n {0.9+i4/2} 202n {0.9+i4/2} 202.1n {0.9+i5/2}
 + 242n {0.9+i5/2} 242.1n {0.9+i6/2} 282n {0.9+i6/2} 282.1n {0.9+i7/2} 322n {0.9+i7/2} 322.1n {0.9+i8/2})
-vinn inns 0 dc 0 ac 0 PWL(0 0.901 42n 0.901 42.1n {0.9-d1/2} 82n {0.9-d1/2} 82.1n {0.9-d2/2}
+vinn inns 0 dc 0 ac 0 PWL(0 0.91 42n 0.91 42.1n {0.9-d1/2} 82n {0.9-d1/2} 82.1n {0.9-d2/2}
 + 122n {0.9-d2/2} 122.1n {0.9-i3/2} 162n {0.9-i3/2} 162.1n {0.9-i4/2} 202n {0.9-i4/2} 202.1n {0.9-i5/2}
 + 242n {0.9-i5/2} 242.1n {0.9-i6/2} 282n {0.9-i6/2} 282.1n {0.9-i7/2} 322n {0.9-i7/2} 322.1n {0.9-i8/2})
 vthp thps 0 dc 0 ac 0 PWL(0 0.9 122n 0.9 122.1n {0.9+t3/2} 162n {0.9+t3/2} 162.1n {0.9+t4/2} 202n {0.9+t4/2} 202.1n {0.9+t5/2}
 + 242n {0.9+t5/2} 242.1n {0.9+t6/2} 282n {0.9+t6/2} 282.1n {0.9+t7/2} 322n {0.9+t7/2} 322.1n {0.9+t8/2})
 vthn thns 0 dc 0 ac 0 PWL(0 0.9 122n 0.9 122.1n {0.9-t3/2} 162n {0.9-t3/2} 162.1n {0.9-t4/2} 202n {0.9-t4/2} 202.1n {0.9-t5/2}
 + 242n {0.9-t5/2} 242.1n {0.9-t6/2} 282n {0.9-t6/2} 282.1n {0.9-t7/2} 322n {0.9-t7/2} 322.1n {0.9-t8/2})
+
+* Inputs and thresholds through 1 kohm and 1 pF, about the integrator's output
 rinp inps inp 1k
 rinn inns inn 1k
 rthp thps thp 1k
 rthn thns thn 1k
+cinp inp 0 1p
+cinn inn 0 1p
+cthp thp 0 1p
+cthn thn 0 1p
 
-* device under test and the flip-flop load
-xdut vdd 0 inp inn thp thn clk q qb comparator
+* Device under test and the flip-flop load
+xdut vddcmp 0 inp inn thp thn vocm vbn clkc zero zerob load loadb sense senseb q qb comparator
 cq q 0 5f
 cqb qb 0 5f
 
 .control
 set num_threads=1
-
-* Run the frames. The time step is left free because a 20 ps maximum step
-* stopped the run at clock breakpoints with a time step too small.
-tran 10p 372n
+tran 20p 372n 0 100p
 let half = 0.5*v(vdd)[0]
 let tran_end_ns = time[length(time) - 1]*1e9
 echo "tran_end_ns = $&tran_end_ns"
 
 * Measure decision delay and supply current
-meas tran m_tpos trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=40n
-meas tran m_tneg trig v(clk) val=$&half rise=3 targ v(q) val=$&half fall=1 td=80n
-meas tran m_iavg avg i(vdd) from=40n to=80n
+meas tran m_tpos trig v(clkc) val=$&half rise=2 targ v(q) val=$&half rise=1 td=40n
+meas tran m_tneg trig v(clkc) val=$&half rise=3 targ v(q) val=$&half fall=1 td=80n
+meas tran m_iavg avg i(vddcmp) from=40n to=120n
 let delay_pos_ns = m_tpos*1e9
 let delay_neg_ns = m_tneg*1e9
 let idd_ma = -m_iavg*1e3
@@ -75,21 +92,5 @@ echo "q_p570_above = $&m_q7"
 echo "q_p570_below = $&m_q8"
 echo "wrong_decisions = $&wrong"
 echo "complement_error_v = $&complement_error_v"
-
-* Measure input capacitance in the reset state, every input at 0.9 V
-alter vinp dc = 0.9
-alter vinn dc = 0.9
-alter vthp dc = 0.9
-alter vthn dc = 0.9
-alter vinp acmag = 1
-ac lin 1 10meg 10meg
-let cin_inp_ff = 1e15*imag((v(inps) - v(inp))/1k/v(inp))/(2*pi*10e6)
-echo "cin_inp_ff = $&cin_inp_ff"
-alter vinp acmag = 0
-alter vthp acmag = 1
-ac lin 1 10meg 10meg
-let cin_thp_ff = 1e15*imag((v(thps) - v(thp))/1k/v(thp))/(2*pi*10e6)
-echo "cin_thp_ff = $&cin_thp_ff"
-
 .endc
 .end

@@ -6,6 +6,7 @@ HUTIN differential loop gain in integration
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/benches/column.spice
+.include $ROOT/spice/wiring.spice
 
 * Supplies and references
 Vdd vdd 0 {vdd}
@@ -27,17 +28,27 @@ Vp1 p1 0 0
 Vp1b p1b 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
-Vinit init 0 0
-Vinitb initb 0 {vdd}
-Vclk clk 0 0
-
+Vinit inits 0 0
+Vinitb initsb 0 {vdd}
+Vclk clkc 0 0
 * Integrator and its loads, word lines and packets off
 Xbias vdd 0 iref vbp vbpc vbnc vbn bias
 Xota vdd 0 coln colp outp_ota outn_ota vcmfb vbp vbpc vbnc vbn ota
-Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p2 p2b init initb cmfb
+Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p2 p2b inits initsb cmfb
 Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd 0 integrator
-Xcmp vdd 0 outp outn thp thn clk q qb comparator
 Xcolumn colp coln 0 vddc 0 vcell vpacket 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
+
+* Comparator in its decision phase, outer plates on the outputs
+* Its gates float in the decision, so 1 Gohm to vocm gives them an operating point.
+Vzero zero 0 0
+Vzerob zerob 0 {vdd}
+Vload load 0 0
+Vloadb loadb 0 {vdd}
+Vsense sense 0 {vdd}
+Vsenseb senseb 0 0
+Xcmp vdd 0 outp outn thp thn vocm vbn clkc zero zerob load loadb sense senseb q qb comparator
+Rgp xcmp.gp vocm 1G
+Rgn xcmp.gn vocm 1G
 
 * Break at the OTA outputs, driven in antiphase
 Vinjp outp outp_ota dc 0 ac 1

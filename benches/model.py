@@ -20,6 +20,7 @@ from hutin.measure import MeasureError  # noqa: E402
 
 BENCHES = ROOT / "benches"
 SEQUENCER_NETLIST = ROOT / "build" / "sequencer" / "sequencer.spice"
+WIRING = ROOT / "spice" / "wiring.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SOURCES = (ROOT / "benches" / "model_frames.sv", ROOT / "model" / "hutin.sv", ROOT / "rtl" / "sequencer.sv")
 
@@ -38,13 +39,11 @@ EDGE_NS = 0.2
 COLUMN_CELLS = 8
 WINDOW = 25e-9
 
-# Comparator searches: thresholds, input common-mode gap and bisection to 10 uV
-# A gap of 20 mV moved the flip at 0.5 V by more than 20 mV at tt, so the gap
-# is 5 mV and the window 40 mV either side.
+# Comparator searches: thresholds, input common-mode gap and bisection to 40 uV
 THRESHOLD = 0.5
 GAP = 0.005
 SEARCH_WINDOW = 0.04
-SEARCH_STEPS = 13
+SEARCH_STEPS = 11
 
 SEARCH = """\
 * Search {index}: vth {vth:+.3f} V, input common mode {gap:+.3f} V from the threshold's
@@ -78,9 +77,9 @@ TRIAL = """\
   let vn = {common:.6f} - $dv / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 20p 25n 0 20p
-  meas tran q_preset find v(q) at=4.5n
-  meas tran q_trial find v(q) at=24.8n
+  tran 20p 80n 0 100p
+  meas tran q_preset find v(q) at=39.8n
+  meas tran q_trial find v(q) at=79.8n
   let preset_high = q_preset gt {half:.6f}
   let decided = q_trial gt {half:.6f}
   set up = "$&decided"
@@ -190,7 +189,7 @@ def loop_figures(folder, header, netlist):
         body.append(line.replace("$ROOT", str(ROOT)))
     template = folder / "loop_template.spice"
     template.write_text("\n".join(body) + "\n")
-    write_deck(folder, "loop", template, [header, netlist])
+    write_deck(folder, "loop", template, [header, netlist, WIRING])
     simulate(folder, "loop")
 
     # Read both runs with the loop bench's own post script
@@ -220,7 +219,7 @@ def blocks(folder, header, netlist, vdd):
 
     # Integrator: Cf, VOS and the common-mode error
     write_deck(folder, "integrator", BENCHES / "model_integrator.spice", [header, netlist,
-               ROOT / "benches" / "column.spice"])
+               ROOT / "benches" / "column.spice", WIRING])
     frames = model.records(simulate(folder, "integrator"), "model_integrator",
                            ("vout", "vcm", "vicm", "qp", "qn"))
     integrator = model.integrator(frames, gain, VOCM)
@@ -231,7 +230,7 @@ def blocks(folder, header, netlist, vdd):
 
     # Column: the cell current against the line level, a released cell's node charge, the line's capacitance
     write_deck(folder, "column", BENCHES / "model_column.spice", [header, netlist,
-               ROOT / "benches" / "column.spice"])
+               ROOT / "benches" / "column.spice", WIRING])
     levels = model.records(simulate(folder, "column"), "model_column", ("level", "on", "released", "line"))
     column = model.column(levels, COLUMN_CELLS, WINDOW)
     parameters["column"] = column

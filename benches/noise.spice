@@ -7,6 +7,7 @@ HUTIN output noise in the settle phase
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/phases.spice
 .include $ROOT/benches/column.spice
+.include $ROOT/spice/wiring.spice
 
 * Supplies and references
 Vdd vdd 0 {vdd}
@@ -42,8 +43,8 @@ Xbias vdd 0 iref vbp vbpc vbnc vbn bias
 Xota vdd 0 coln colp outp outn vcmfb vbp vbpc vbnc vbn ota
 Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p2 p2b inits initsb cmfb
 Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd 0 integrator
-Xcmp vdd 0 outp outn vthp vthn clkc cmp cmpb comparator
-Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw phases
+Xcmp vdd 0 outp outn vthp vthn vocm vbn clkc zero zerob load loadb sense senseb cmp cmpb comparator
+Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb phases
 Xcolumn colp coln integw vddc 0 vcell vpacket 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
 Cq cmp 0 5f
 Cqb cmpb 0 5f
@@ -63,22 +64,39 @@ Lcm cmsrc vcmfb 1G
 * Differential test current, 1 A into colp and out of coln
 Iinj coln colp dc 0 ac 1
 
-* Comparator input stage copy, drains at vdd as at the start of evaluation and a zero threshold
-* The sizes are those of XMT and XM1 to XM4 in the comparator, and the post script checks them.
+* Comparator front end copy in the decision, a zero threshold and the clock high
+* The sizes are those of XCSP, XCSN, XPT, XP1, XP2, XL1, XL2, XMT, XM1 and XM2 in the
+* comparator, and the post script checks them. The gates float in the decision, so
+* 1 Gohm to vocm gives them an operating point.
 Vcin cin 0 dc 0 ac 1
 Ecinp cinp 0 vol = '0.9 + v(cin) / 2'
 Ecinn cinn 0 vol = '0.9 - v(cin) / 2'
-Vcth cth 0 0.9
+XRCP cgp cinp sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XRCN cgn cinn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+Rcgp cgp vocm 1G
+Rcgn cgn vocm 1G
+XRPT cptail vbn 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XRP1 cpn cgp cptail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4
+XRP2 cpp cgn cptail 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4
+XRL1 cpn cpn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4
+XRL2 cpp cpp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4
 Vcclk cclk 0 {vdd}
 Vcxp vdd cxp 0
 Vcxn vdd cxn 0
-XRT ctail cclk 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XR1 cxp cinp ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XR2 cxn cinn ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XR3 cxn cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XR4 cxp cth ctail 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRT ctail cclk 0 0 sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XR1 cxp cpp ctail 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2 cxn cpn ctail 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Hcxp chp 0 Vcxp 1k
 Hcxn chn 0 Vcxn 1k
+
+* Sampling capacitor copy with 1 A in, for its capacitance
+XRCS csprobe 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+Ics 0 csprobe dc 0 ac 1
+Rcs csprobe 0 1G
+
+* Comparator gates, floating in the decision
+Rgp xcmp.gp vocm 1G
+Rgn xcmp.gn vocm 1G
 
 * Temperature probe
 Rtemp vdd 0 1G
@@ -96,19 +114,19 @@ print temp_c v(outp) v(outn) v(colp) v(coln) v(vcmfb) v(vbn) v(p2) v(rsti) v(rst
 write noise.raw
 set appendwrite
 
-* Integrator gain for Cf
+* Integrator gain for Cf, and the share of the output at the comparator's gates
 ac dec 10 10k 1meg
-write noise.raw v(outp) v(outn)
+write noise.raw v(outp) v(outn) v(cgp) v(cgn) v(csprobe)
 
 * Differential output noise
 noise v(outp,outn) Iinj dec 20 100k 100g
 setplot noise1
 write noise.raw onoise_spectrum
 
-* Comparator input stage noise
+* Comparator front end noise
 noise v(chp,chn) Vcin dec 50 100k 100g
 setplot noise3
-write noise.raw inoise_spectrum
+write noise.raw onoise_spectrum inoise_spectrum
 
 * Comparator evaluation window
 * Shrink the loop inductors first, since 1 GH stalls the time step at ss_cold, and 1 mH is still open over 3 ns.

@@ -34,8 +34,12 @@ SWEEP_TOLERANCE = 1e-3
 # Evaluation window ends when the latch nodes have fallen this far below vdd
 LATCH_DROP = 0.05
 
-# Comparator input stage and its copy in the noise deck
-STAGE_COPY = {"XRT": "XMT", "XR1": "XM1", "XR2": "XM2", "XR3": "XM3", "XR4": "XM4"}
+# Comparator front end and its copies in the noise deck
+STAGE_COPY = {"XRCP": "XCSP", "XRCN": "XCSN", "XRCS": "XCSP", "XRPT": "XPT", "XRP1": "XP1", "XRP2": "XP2",
+              "XRL1": "XL1", "XRL2": "XL2", "XRT": "XMT", "XR1": "XM1", "XR2": "XM2"}
+
+# Share of the output that reaches the comparator's gates
+GATE_SHARE = (0.3, 1.0)
 
 NOTE = (
     "note: output_noise_mvrms is an estimate from .noise at the operating point of the settle phase, "
@@ -43,9 +47,10 @@ NOTE = (
 )
 
 
-def _plot(plots, name, vector=None):
-    found = [p for p in plots if p.name == name and (vector is None or vector in p.vectors)]
-    what = f"plot '{name}'" + (f" with '{vector}'" if vector else "")
+def _plot(plots, name, vector=None, without=None):
+    found = [p for p in plots if p.name == name and (vector is None or vector in p.vectors)
+             and (without is None or without not in p.vectors)]
+    what = f"plot '{name}'" + (f" with '{vector}'" if vector else "") + (f" without '{without}'" if without else "")
     if not found:
         raise MeasureError(f"the raw file has no {what}")
     if len(found) > 1:
@@ -108,6 +113,32 @@ def feedback_capacitance(ac):
     return float(np.exp(np.interp(math.log(CF_FREQUENCY), np.log(freq), np.log(capacitance))))
 
 
+def _at(ac, name):
+    """Magnitude of one AC vector at CF_FREQUENCY."""
+    freq = np.asarray(ac.get("frequency"), dtype=float)
+    if not freq[0] <= CF_FREQUENCY <= freq[-1]:
+        raise MeasureError(f"the AC sweep does not reach {CF_FREQUENCY:g} Hz")
+    return float(np.interp(math.log(CF_FREQUENCY), np.log(freq), np.abs(np.asarray(ac.get(name)))))
+
+
+def gate_share(ac):
+    """Share of a differential output step that reaches the comparator's gates, from the copy."""
+    freq = np.asarray(ac.get("frequency"), dtype=float)
+    gates = np.asarray(ac.get("v(cgp)")) - np.asarray(ac.get("v(cgn)"))
+    share = float(np.interp(math.log(CF_FREQUENCY), np.log(freq), np.real(gates)))
+    if not GATE_SHARE[0] <= share <= GATE_SHARE[1]:
+        raise MeasureError(f"{share:.4f} of the output reaches the comparator's gates, outside {GATE_SHARE}")
+    return share
+
+
+def sampling_capacitance(ac):
+    """Capacitance of the sampling capacitor copy, from 1 A into it."""
+    volts = _at(ac, "v(csprobe)")
+    if not volts > 0:
+        raise MeasureError("the sampling capacitor copy has no AC voltage")
+    return 1 / (2 * math.pi * CF_FREQUENCY * volts)
+
+
 def _first_crossing(t, v, level, rising, start):
     for i in range(np.searchsorted(t, start), t.size - 1):
         low, high = (v[i], v[i + 1]) if rising else (-v[i], -v[i + 1])
@@ -146,31 +177,45 @@ def noise_figures(plots):
         raise MeasureError(f"temperature {kelvin:g} K is not positive")
 
     # Integrator output noise over the band
-    spectrum = _plot(plots, "Noise Spectral Density Curves", "onoise_spectrum")
+    spectrum = _plot(plots, "Noise Spectral Density Curves", "onoise_spectrum", without="inoise_spectrum")
     freq = spectrum.get("frequency")
     density = spectrum.get("onoise_spectrum")
     integrator = measure.integrated_noise(freq, density, F_LOW, F_HIGH)
     below = measure.integrated_noise(freq, density, freq[0], F_LOW) if freq[0] < F_LOW else 0.0
 
     # Reset kT/C of both feedback capacitors
-    cf = feedback_capacitance(_plot(plots, "AC Analysis"))
+    ac = _plot(plots, "AC Analysis")
+    cf = feedback_capacitance(ac)
     reset = math.sqrt(2 * BOLTZMANN * kelvin / cf)
 
-    # Integrate the stage's input noise over 1/(2 T), the noise bandwidth of a window of length T
+    # Integrate the front end's output noise over 1/(2 T), the noise bandwidth of a window of length T,
+    # and refer it to the integrator output by its gain below the band
     window = evaluation_window(_plot(plots, "Transient Analysis"))
     stage = _plot(plots, "Noise Spectral Density Curves", "inoise_spectrum")
-    comparator = measure.integrated_noise(
-        stage.get("frequency"), stage.get("inoise_spectrum"), F_LOW, 1 / (2 * window)
-    )
+    stage_freq = np.asarray(stage.get("frequency"), dtype=float)
+    output = np.asarray(stage.get("onoise_spectrum"), dtype=float)
+    referred = np.asarray(stage.get("inoise_spectrum"), dtype=float)
+    if np.any(referred <= 0):
+        raise MeasureError("the front end's input-referred noise is not positive")
+    gain = float(np.interp(math.log(F_LOW), np.log(stage_freq), output / referred))
+    comparator = measure.integrated_noise(stage_freq, output, F_LOW, 1 / (2 * window)) / gain
 
-    total = math.sqrt(integrator**2 + reset**2 + comparator**2)
+    # Add the gates' kT/C, sampled on the capacitors and referred through their share of the output
+    share = gate_share(ac)
+    sampling_cap = sampling_capacitance(ac)
+    sampling = math.sqrt(2 * BOLTZMANN * kelvin / (share * sampling_cap))
+
+    total = math.sqrt(integrator**2 + reset**2 + comparator**2 + sampling**2)
     return {
         "cf_pf": cf * 1e12,
         "evaluation_window_ps": window * 1e12,
+        "gate_share": share,
+        "sampling_cap_pf": sampling_cap * 1e12,
         "integrator_noise_mvrms": integrator * 1e3,
         "integrator_noise_below_band_mvrms": below * 1e3,
         "reset_ktc_mvrms": reset * 1e3,
         "comparator_noise_mvrms": comparator * 1e3,
+        "sampling_ktc_mvrms": sampling * 1e3,
         "output_noise_mvrms": total * 1e3,
     }
 
@@ -204,13 +249,15 @@ def psrr_figures(plots):
 
 
 def _devices(path, names):
+    """Model and sorted size parameters of each named device line."""
     devices = {}
     for line in path.read_text().splitlines():
         fields = line.split("$")[0].split()
         if fields and fields[0] in names:
-            if len(fields) < 6:
+            models = [k for k, field in enumerate(fields) if field.lower().startswith("sky130_fd_pr__")]
+            if len(models) != 1 or len(fields) <= models[0] + 1:
                 raise MeasureError(f"{path}: unparsed device line '{line.strip()}'")
-            devices[fields[0]] = [fields[5].lower()] + sorted(field.lower() for field in fields[6:])
+            devices[fields[0]] = [fields[models[0]].lower()] + sorted(field.lower() for field in fields[models[0] + 1:])
     missing = sorted(set(names) - set(devices))
     if missing:
         raise MeasureError(f"{path} has no {', '.join(missing)}")
@@ -218,7 +265,7 @@ def _devices(path, names):
 
 
 def check_stage_copy(deck, cell):
-    """Fail when the noise deck's input stage copy differs from the comparator."""
+    """Fail when the noise deck's front end copy differs from the comparator."""
     copies = _devices(deck, STAGE_COPY)
     originals = _devices(cell, STAGE_COPY.values())
     for copy, original in STAGE_COPY.items():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Layout picture of the OTA and the CMFB
+# Neuron floorplan picture
 
 import os
 import pathlib
@@ -8,9 +8,11 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ("ota", "cmfb")
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+from floorplan import PLACEMENT  # noqa: E402
+
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
-SIZE = (1000, 900)
+SIZE = (900, 1200)
 
 
 def main():
@@ -18,19 +20,18 @@ def main():
     picture = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png")
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-    # Place both cells side by side, bottoms aligned
+    # Place every cell where the floorplan puts it
     layout = db.Layout()
-    top = layout.create_cell("ota_cmfb")
-    x = 0.0
-    for name in CELLS:
+    top = layout.create_cell("hutin")
+    for name, (x, y, flipped) in PLACEMENT.items():
         part = db.Layout()
         part.read(str(folder / f"{name}.gds"))
         cell = layout.create_cell(name)
         cell.copy_tree(part.cell(name))
+        rotation = db.DTrans.M0 if flipped else db.DTrans.R0
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, x, y)))
         box = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + 6.0
-        print(f"placed {name}, {box.width():.1f} by {box.height():.1f} um")
+        print(f"placed {name}, {box.width():.1f} by {box.height():.1f} um, at ({x:.1f}, {y:.1f})")
 
     # Draw the main layers only, so that the cut arrays do not swamp the picture
     view = lay.LayoutView()

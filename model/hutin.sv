@@ -70,8 +70,8 @@ module hutin_core #(
     assign outn = vcm - vout / 2.0;
 
     // Decide at the strobe, and hold the decision in the SR latch
-    // The threshold pair sits at the pins' common mode, so the two-pair
-    // comparator moves its flip by CMP_CM vth (vcm - vth common mode).
+    // The comparator subtracts the threshold on its capacitors, so its flip
+    // moves only by its offset and by CMP_CM vth times the common-mode gap.
     always @(posedge strobe) begin
         vth = vthp - vthn;
         gap = vcm - (vthp + vthn) / 2.0;

@@ -435,7 +435,7 @@ def comparator_deck(text, header, netlist):
     for line in lines[1:]:
         if re.match(r"\s*\.lib\s", line, re.I):
             continue
-        if re.match(r"\s*\.include\s+\S*comparator\.spice\s*$", line, re.I):
+        if re.match(r"\s*\.include\s+\S*(bias|phases|comparator)\.spice\s*$", line, re.I):
             continue
         if re.match(rf"\s*\.param\s+vdd\s*=\s*{NUMBER}\s*$", line, re.I):
             continue

@@ -1,46 +1,67 @@
-* StrongARM comparator with threshold pair
+* StrongARM comparator with capacitive threshold subtraction
 
-.subckt comparator vdd vss inp inn thp thn clk q qb
+.subckt comparator vdd vss inp inn thp thn vocm vbn clk zero zerob load loadb sense senseb q qb
 
-* tail switch
-XMT tail clk vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 27 ohm on: tail at 25 mV under 0.75 mA, so 0.615 V gates still conduct at ss_cold
+* Sampling capacitors, top plate on the gates
+XCSP gp ap sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF against about 0.07 pF of preamplifier gate, so the gates see 0.85 of the output
+XCSN gn an sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
-* input pair on inp/inn and threshold pair on thp/thn, summed in xp and xn
-XM1 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 18 um2: sigma(dVt) 1.82 mV a pair, 2.57 mV for both; gm/ID 4.5, 180 uA at 0.9 V
-XM2 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM1
-XM3 xn thp tail vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ equal to XM1 so the flip is exact at any vth with equal common modes
-XM4 xp thn tail vss sky130_fd_pr__nfet_01v8_lvt W=12 L=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM3
+* Outer plates on the threshold pins through reset and integration
+* The plates leave the outputs when the next reset starts, so a threshold
+* driver has the 35 ns of reset and integration to recover from the charge.
+XLNP ap load thp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 pF in 35 ns needs only tens of kohm
+XLPP ap loadb thp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the upper half of the threshold range
+XLNN an load thn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPN an loadb thn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Kickback cancellation. As the tail falls, each input device draws the charge of its
-* channel from its gate, in proportion to its own gate drive, so a large output or threshold
-* is pulled in by an amount that depends on its source impedance, and the flip moved 15 to 36 mV
-* from the threshold near full scale. Each input carries a dummy whose channel, held by dclk
-* at 0 V until then, collapses a buffer delay later and gives the charge back.
-XD1 dclk inp dclk vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5/6 of XM1: the dummy's whole channel against the input device's saturated one, trimmed in running frames at tt
-XD2 dclk inn dclk vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XD1
-XD3 dclk thp dclk vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XD1, so the threshold pins see the same load as the outputs
-XD4 dclk thn dclk vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XD1
+* Outer plates on the integrator outputs in the decision
+XSNP ap sense inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moves 0.1 pF in series within 2.5 ns at ss_cold
+XSPP ap senseb inp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSNP, for outputs above 0.9 V
+XSNN an sense inn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPN an senseb inn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* dummy drive, two inverters behind clk
-XDB1 dclkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ small first stage keeps the load on clk low
-XDB2 dclkb clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XDB1 for about equal edges
-XDB3 dclk dclkb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=27.5 ps=36.6 $ about 0.5 pF of dummy channel, rises about 0.1 ns after the tail falls
-XDB4 dclk dclkb vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ half of XDB3, pulls the dummies low again in reset
+* Gates held at vocm until the decision
+* These open first, with the gates at a fixed level, so their charge is the
+* same on both sides and moves only the common mode.
+XZNP gp zero vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.55 pF to within 0.1 mV in 35 ns at ss_cold
+XZPP gp zerob vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well on vocm keeps overdrive at ss_cold
+XZNN gn zero vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XZPN gn zerob vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cross-coupled latch
+* Preamplifier
+* The StrongARM's input devices draw their channel charge at the strobe. Fed
+* straight from the sampling capacitors, each gate got it back through its own
+* output switch, whose resistance follows the output level, so the flip moved
+* with the threshold. The preamplifier's outputs are equal at the flip and
+* take the kick alike.
+XPT ptail vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ two of the OTA's 5 um sink fingers, about 50 uA
+XP1 pn gp ptail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ 16 um2: sigma(dVt) 1.9 mV; gm/ID near 20 for gain
+XP2 pp gn ptail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ as XP1
+XL1 pn pn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ low threshold keeps the outputs at 0.9 to 1.3 V over the corners; gain near 1.9
+XL2 pp pp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ 16 um2, 2.1 mV through the gain
+
+* Tail switch
+XMT tail clk vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 54 ohm on: tail at 25 mV under 0.4 mA
+
+* Input pair
+XM1 xp pp tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2: sigma(dVt) 2.7 mV, 1.7 mV at the output through the preamplifier and the capacitors
+XM2 xn pn tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM1
+
+* Cross-coupled latch
 XM5 lp ln xp vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.8 um2: 1.8 mV, referred to the input by 0.37, 0.68 mV
 XM6 ln lp xn vss sky130_fd_pr__nfet_01v8 W=16 L=0.3 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XM5
 XM7 lp ln vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold for fast regeneration at 1.7 V; 5.4 mV, referred by 0.03
 XM8 ln lp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM7
 
-* precharge
-XM9 lp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest load on lp; lp back within 5% of vdd 1.6 ns into reset at ss_cold; referred under 0.1 mV
+* Precharge
+XM9 lp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest load on lp; lp back within 5% of vdd 1.6 ns into reset at ss_cold
 XM10 ln clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM9
 XM11 xp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 mV, referred by 0.025 through the xp overshoot, 0.4 mV
 XM12 xn clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM11
 
-* Buffer lp and ln before the SR latch. A NAND input loads its node by an amount that
-* depends on the latch state, which put a few mV of memory on the decision.
+* Buffer lp and ln before the SR latch
+* A NAND input loads its node by an amount that depends on the latch state,
+* which put a few mV of memory on the decision.
 XM21 mp lp vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ trip 0.78 to 0.87 V, 120 mV or more below the losing node's dip at 2 mV
 XM22 mp lp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with XM21
 XM23 mn ln vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XM21
@@ -60,18 +81,9 @@ XM18 qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 XM19 qb sn sqb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM15
 XM20 sqb q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM15
 
-* estimated wiring
-CWT tail vss 5f $ estimated wiring, four sources and two drains
-CWD dclk vss 5f $ estimated wiring, four dummies
-CWXP xp vss 3f $ estimated wiring
-CWXN xn vss 3f $ estimated wiring
-CWLP lp vss 3f $ estimated wiring
-CWLN ln vss 3f $ estimated wiring
-CWMP mp vss 1f $ estimated wiring
-CWMN mn vss 1f $ estimated wiring
-CWSP sp vss 1f $ estimated wiring
-CWSN sn vss 1f $ estimated wiring
-CWSQ sq vss 1f $ estimated wiring
-CWSQB sqb vss 1f $ estimated wiring
+* Dummy fingers, shorted so that LVS drops them
+XDP vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ three of the pair's fingers, at the ends and in the middle of its row so that every drain strip faces one
+XDL vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ as XDP, in the load row
+XDM vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two of XM1's fingers, one at each end of its row
 
 .ends comparator

@@ -7,7 +7,11 @@ Xbias vdd vss iref vbp vbpc vbnc vbn bias
 Xota vdd vss coln colp outp outn vcmfb vbp vbpc vbnc vbn ota
 Xcmfb vdd vss outp outn vocm vbn vcmfb p1 p1b p2 p2b inits initsb cmfb
 Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd vss integrator
-Xcmp vdd vss outp outn vthp vthn clkc cmp cmpb comparator
-Xphases vdd vss rst integs strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integ phases
+Xcmp vdd vss outp outn vthp vthn vocm vbn clkc zero zerob load loadb sense senseb cmp cmpb comparator
+Xphases vdd vss rst integs strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integ zero zerob load loadb sense senseb phases
 Xseq vdd vss clk rst_n cmp rst integs strobe init fire sequencer
+
+* Estimated wiring between the cells, from the floorplan
+.include wiring.spice
+.include wiring_sequencer.spice
 .ends hutin

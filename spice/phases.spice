@@ -1,6 +1,6 @@
 * Switch phase drivers
 
-.subckt phases vdd vss rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw
+.subckt phases vdd vss rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb
 
 * Input-plate release
 XM1N rstn rst vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit inverter for the light internal loads
@@ -43,8 +43,8 @@ XM13P p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 
 * Comparator clock
 XM14N strobeb strobe vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the wide clkc stage
 XM14P strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.6 $ twice the NMOS for about equal edges
-XM15N clkc strobeb vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 $ sharp edge into the comparator tail: the slower the tail falls, the more a common-mode gap moves the flip
-XM15P clkc strobeb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=36.6 ps=45.8 $ twice the NMOS; the rising edge starts the evaluation
+XM15N clkc strobeb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ clkc falls in about 0.1 ns on the 12 um tail switch
+XM15P clkc strobeb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 $ twice the NMOS; the rising edge starts the evaluation
 
 * Start switch drive
 XM16N initsb init vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -64,12 +64,40 @@ XM20P wlb wlnor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.
 XM21N integw wlb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ word lines of 16 cells and their wire
 XM21P integw wlb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Estimated wiring
-Cw1 rsti vss 5f
-Cw2 rsto vss 10f
-Cw3 rstob vss 10f
-Cw4 p1 vss 5f
-Cw5 p2 vss 5f
-Cw6 clkc vss 10f
-Cw7 integw vss 10f
+* Comparator decision phase, from the end of integ to the next rsti
+* rsti falls two gates after rst, by which time integ has risen, so the NOR
+* cannot glitch high at the start of integration.
+XM22NA decide integ vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM22NB decide rsti vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM22PA decs integ vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4 $ series pair at twice the inverter width
+XM22PB decide rsti decs vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+
+* Gate zeroing, released first
+XM23N zero decide vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two 2 um switch gates and the next stages
+XM23P zero decide vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM24N zerob zero vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM24P zerob zero vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* Outer plates on the threshold, opened after the gates
+XM25NA loadnor decide vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM25NB loadnor sense vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM25PA loads decide vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM25PB loadnor sense loads vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM26N loadd loadnor vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one more stage, so the PMOS half opens after zerob has risen
+XM26P loadd loadnor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM27N load loadd vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM27P load loadd vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM28N loadb load vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM28P loadb load vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* Outer plates on the outputs, only once the threshold side is open
+XM29NA sensenor zero vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM29NB sensenor load vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM29PA senses zero vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM29PB sensenor load senses vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM30N senseb sensenor vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two 4 um switch gates
+XM30P senseb sensenor vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM31N sense senseb vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM31P sense senseb vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+
 .ends phases

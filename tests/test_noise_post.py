@@ -29,6 +29,8 @@ R_LEAK = 1e9
 R_FILTER = 1e3
 C_FILTER = 1e-12
 R_STAGE = 2e3
+GATE_SHARE = 0.8
+SAMPLING_CAP = 0.5e-12
 
 # Clock through 0.9 V at 1.05 ns, latch mean through 1.75 V at 1.2 ns plus 50 mV at 2.25 V/ns
 WINDOW = 1.2e-9 + 0.05 / 2.25e9 - 1.05e-9
@@ -69,14 +71,18 @@ def _expected():
     integrator = _integrator_noise(F_LOW, F_HIGH)
     reset = math.sqrt(2 * BOLTZMANN * KELVIN / CF)
     comparator = math.sqrt(4 * BOLTZMANN * KELVIN * R_STAGE * (1 / (2 * WINDOW) - F_LOW))
+    sampling = math.sqrt(2 * BOLTZMANN * KELVIN / (GATE_SHARE * SAMPLING_CAP))
     return {
         "cf_pf": CF * 1e12,
         "evaluation_window_ps": WINDOW * 1e12,
+        "gate_share": GATE_SHARE,
+        "sampling_cap_pf": SAMPLING_CAP * 1e12,
         "integrator_noise_mvrms": integrator * 1e3,
         "integrator_noise_below_band_mvrms": _integrator_noise(F_START, F_LOW) * 1e3,
         "reset_ktc_mvrms": reset * 1e3,
         "comparator_noise_mvrms": comparator * 1e3,
-        "output_noise_mvrms": math.sqrt(integrator**2 + reset**2 + comparator**2) * 1e3,
+        "sampling_ktc_mvrms": sampling * 1e3,
+        "output_noise_mvrms": math.sqrt(integrator**2 + reset**2 + comparator**2 + sampling**2) * 1e3,
     }
 
 
@@ -146,6 +152,8 @@ def test_noise_factor_of_two_moves_each_part(noise_plots):
         (NOISE, ["onoise_spectrum"], lambda v: 2 * v, "integrator_noise_mvrms"),
         (NOISE, ["inoise_spectrum"], lambda v: 2 * v, "comparator_noise_mvrms"),
         ("AC Analysis", ["v(outp)", "v(outn)"], lambda v: v / 2, "reset_ktc_mvrms"),
+        ("AC Analysis", ["v(csprobe)"], lambda v: 2 * v, "sampling_ktc_mvrms"),
+        ("AC Analysis", ["v(cgp)", "v(cgn)"], lambda v: v / 2, "sampling_ktc_mvrms"),
         ("Transient Analysis", ["time"], lambda v: 2 * v, "comparator_noise_mvrms"),
     ]
     for plot_name, names, change, part in cases:
@@ -158,6 +166,12 @@ def test_noise_factor_of_two_moves_each_part(noise_plots):
 def test_noise_swapped_sign_fails(noise_plots):
     swapped = _replace(noise_plots, "AC Analysis", ["v(outp)", "v(outn)"], lambda v: -v)
     with pytest.raises(MeasureError, match="phase"):
+        post.noise_figures(swapped)
+
+
+def test_noise_swapped_gate_sign_fails(noise_plots):
+    swapped = _replace(noise_plots, "AC Analysis", ["v(cgp)"], lambda v: -v)
+    with pytest.raises(MeasureError, match="gates"):
         post.noise_figures(swapped)
 
 

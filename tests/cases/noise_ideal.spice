@@ -1,7 +1,8 @@
 Ideal integrator and comparator for the noise post script
 * Each side is Cf = 1 pF with 1 Gohm across it and a 1 kohm, 1 pF output filter, at 60 C.
 * The comparator stage is a 1 kohm divider (input noise of 4kT 2 kohm), and its window is
-* 1.05 ns (clock at half of 1.8 V) to 1.2222 ns (latch mean 50 mV below 1.8 V).
+* 1.05 ns (clock at half of 1.8 V) to 1.2222 ns (latch mean 50 mV below 1.8 V). Its gates
+* take 0.8 of the input, and the sampling capacitor copy is 0.5 pF.
 .temp 60
 
 * Supply, references and settle-phase levels
@@ -30,6 +31,11 @@ Vcin cin 0 dc 0 ac 1
 Rc1 cin chp 1k
 Rc2 chp 0 1k
 Vchn chn 0 0
+Ecgp cgp 0 cin 0 0.4
+Ecgn cgn 0 cin 0 -0.4
+Ics 0 csprobe dc 0 ac 1
+Ccs csprobe 0 0.5p
+Rcs csprobe 0 1G
 
 * Comparator clock and latch nodes
 Vclk clkc 0 PWL(0 0 1n 0 1.1n 1.8)
@@ -49,13 +55,13 @@ let temp_c = @rtemp[temp]
 write noise.raw
 set appendwrite
 ac dec 10 10k 1meg
-write noise.raw v(outp) v(outn)
+write noise.raw v(outp) v(outn) v(cgp) v(cgn) v(csprobe)
 noise v(outp,outn) Iinj dec 100 100k 100g
 setplot noise1
 write noise.raw onoise_spectrum
 noise v(chp,chn) Vcin dec 100 100k 100g
 setplot noise3
-write noise.raw inoise_spectrum
+write noise.raw onoise_spectrum inoise_spectrum
 tran 1p 3n
 write noise.raw v(clkc) v(xcmp.lp) v(xcmp.ln) v(vdd)
 .endc
