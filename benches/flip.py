@@ -13,16 +13,21 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from hutin import flip  # noqa: E402
+from hutin import flip, neuron  # noqa: E402
 from hutin.measure import MeasureError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "flip_trial.spice"
-SEQUENCER = ROOT / "build" / "sequencer" / "sequencer.spice"
-CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TOP = (ROOT / "spice" / "hutin.spice", ROOT / "benches" / "column.spice")
+COLUMN = ROOT / "benches" / "column.spice"
+WIRING = ROOT / "spice" / "wiring.spice"
 
 THRESHOLDS = (-0.55, -0.3, 0.0, 0.3, 0.55)
 VOCM = 0.9
+
+# Threshold pins through 1 kohm and 1 pF for every threshold, and the ends of
+# full scale also through a stiff and a weak driver
+DRIVE = 1e3
+DRIVES = (100.0, 5e3)
+EXTREMES = (-0.55, 0.55)
 
 # Packet widths: the other side holds BASE_WIDTH, the searched side BASE_WIDTH plus the step
 BASE_WIDTH = 0.5e-9
@@ -32,16 +37,14 @@ BASE_WIDTH = 0.5e-9
 NOMINAL_GAIN = 0.12e9
 SMALL_TARGET = 0.15
 
-# Search: 25 mV either side of the estimate, halved eight times to 0.2 mV
-# The zero threshold's estimate comes from a trial at +0.15 V, and the running
-# frames leave about 19 mV at zero charge, so the margin must cover that.
-MARGIN = 0.025
-STEPS = 8
-LARGEST_BRACKET = 0.3e-3
+# Search: first trials 0.3 mV either side of the threshold, done at a 1 mV bracket
+HALF_WIDTH = 0.3e-3
+LARGEST_BRACKET = 1e-3
+MOST_TRIALS = 16
 
 
-def label(threshold, shift):
-    """Figure name part of one search, such as p0p30 or m0p55_cm_p5."""
+def label(threshold, shift, drive=DRIVE):
+    """Figure name part of one search, such as p0p30, m0p55_cm_p5 or p0p55_r100."""
     text = f"{abs(threshold):.2f}".replace(".", "p")
     if threshold > 0:
         text = "p" + text
@@ -50,6 +53,8 @@ def label(threshold, shift):
     if shift:
         millivolts = round(shift * 1e3)
         text += f"_cm_{'p' if millivolts > 0 else 'm'}{abs(millivolts)}"
+    if drive != DRIVE:
+        text += f"_r{drive / 1e3:g}k" if drive >= 1e3 else f"_r{drive:g}"
     return text
 
 
@@ -69,10 +74,12 @@ def widths(step):
 class Trials:
     """Runs the trial decks of one search in its own folder."""
 
-    def __init__(self, folder, threshold, shift, includes):
+    def __init__(self, folder, threshold, shift, drive, includes, cf_wiring):
         self.folder = folder
+        self.cf_wiring = cf_wiring
         self.threshold = threshold
         self.shift = shift
+        self.drive = drive
         self.includes = includes
         self.count = 0
 
@@ -80,13 +87,13 @@ class Trials:
         name = f"trial_{self.count:02d}"
         self.count += 1
         width_p, width_n = widths(step)
-        title, body = TEMPLATE.read_text().split("\n", 1)
+        title, body = TEMPLATE.read_text().replace("@CF_WIRING@", f"{self.cf_wiring:.6e}").split("\n", 1)
 
         # Write the deck
         lines = [f"{title}, threshold {self.threshold:+.2f} V, {name}"]
         lines += [f".include {path}" for path in self.includes]
         lines.append(
-            f".param vth={self.threshold:.6g} cm_shift={self.shift:.6g} "
+            f".param vth={self.threshold:.6g} cm_shift={self.shift:.6g} rth={self.drive:.6g} "
             f"width_p={width_p:.9e} width_n={width_n:.9e}"
         )
         (self.folder / f"{name}.spice").write_text("\n".join(lines) + "\n" + body)
@@ -108,39 +115,35 @@ class Trials:
 
 def search_case(case):
     """Worker: one threshold's search. Returns (case, Flip or None, message)."""
-    threshold, shift, folder, includes = case
-    name = label(threshold, shift)
+    threshold, shift, drive, folder, includes, cf_wiring = case
+    name = label(threshold, shift, drive)
 
     def report(text):
         print(f"flip {name}: {text}", flush=True)
 
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        trials = Trials(folder, threshold, shift, includes)
-        result = flip.search(threshold, trials, gain_step(threshold), STEPS, MARGIN, LARGEST_BRACKET, report)
+        trials = Trials(folder, threshold, shift, drive, includes, cf_wiring)
+        result = flip.search(threshold, trials, gain_step(threshold), HALF_WIDTH, LARGEST_BRACKET, MOST_TRIALS,
+                             report)
     except (MeasureError, OSError) as error:
         report(f"failed: {error}")
         return case, None, str(error)
     report(
         f"flips at {result.strobe:+.6f} V, {result.error * 1e3:+.3f} mV from the threshold "
-        f"({result.charge_error * 1e3:+.3f} mV by charge over Cf), bracket {result.bracket * 1e3:.3f} mV"
+        f"({result.charge_error * 1e3:+.3f} mV by charge over Cf), bracket {result.bracket * 1e3:.3f} mV, "
+        f"{result.trials} trials"
     )
     return case, result, ""
 
 
 def includes():
     """Files each trial deck includes, all of which must exist."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(", ".join(missing) + " not set; run the bench with signoff")
-    paths = [
-        pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-        pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
-        pathlib.Path(os.environ["PDK_ROOT"]) / CELLS,
-        SEQUENCER,
-        *TOP,
-    ]
+    paths = [pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), COLUMN, WIRING]
     for path in [*paths, TEMPLATE]:
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
@@ -151,7 +154,8 @@ def includes():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--thresholds", type=float, nargs="+", default=THRESHOLDS, help="thresholds in volts")
+    parser.add_argument("--thresholds", type=float, nargs="+",
+                        help="thresholds in volts, all through 1 kohm (default: the full set with its drives)")
     parser.add_argument("--cm-shifts", type=float, nargs="+", default=[0.0],
                         help="threshold common-mode shifts in volts")
     parser.add_argument("--jobs", type=int, default=0, help="worker processes (default: one a search)")
@@ -159,24 +163,28 @@ def main():
 
     try:
         files = includes()
+        cf_wiring = neuron.plate_coupling(pathlib.Path(files[1]).read_text())
     except MeasureError as error:
         print(f"flip: error: {error}", file=sys.stderr)
         return 1
     run_folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    searched = [(threshold, DRIVE) for threshold in arguments.thresholds or THRESHOLDS]
+    if not arguments.thresholds:
+        searched += [(threshold, drive) for drive in DRIVES for threshold in EXTREMES]
     cases = [
-        (threshold, shift, run_folder / f"search_{label(threshold, shift)}", files)
+        (threshold, shift, drive, run_folder / f"search_{label(threshold, shift, drive)}", files, cf_wiring)
         for shift in arguments.cm_shifts
-        for threshold in arguments.thresholds
+        for threshold, drive in searched
     ]
     jobs = arguments.jobs or len(cases)
-    print(f"flip: {len(cases)} searches of {STEPS + 1} trials on {jobs} workers", flush=True)
+    print(f"flip: {len(cases)} searches of at most {MOST_TRIALS} trials on {jobs} workers", flush=True)
 
     # Search every threshold in its own worker
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(search_case, cases))
     failures = [(case, message) for case, result, message in results if result is None]
-    for (threshold, shift, _, _), message in failures:
-        where = f"{threshold:+.2f} V (common mode {shift * 1e3:+.0f} mV)"
+    for (threshold, shift, drive, _, _, _), message in failures:
+        where = f"{threshold:+.2f} V (common mode {shift * 1e3:+.0f} mV, pins through {drive:g} ohm)"
         print(f"flip: error: the search at {where} failed: {message}", file=sys.stderr)
     if failures:
         return 1
@@ -190,17 +198,19 @@ def main():
 
     # Print each search, then the worst
     print(f"cf_pf = {capacitances[0] * 1e12:.5f}")
-    for (threshold, shift, _, _), result, _ in results:
-        name = label(threshold, shift)
+    for (threshold, shift, drive, _, _, _), result, _ in results:
+        name = label(threshold, shift, drive)
         print(f"error_{name}_mv = {result.error * 1e3:.4f}")
         print(f"charge_error_{name}_mv = {result.charge_error * 1e3:.4f}")
         print(f"decide_error_{name}_mv = {(result.decide - result.threshold) * 1e3:.4f}")
         print(f"late_error_{name}_mv = {(result.late - result.threshold) * 1e3:.4f}")
         print(f"common_{name}_mv = {(result.common - VOCM) * 1e3:.4f}")
         print(f"bracket_{name}_mv = {result.bracket * 1e3:.4f}")
+        print(f"trials_{name} = {result.trials}")
     worst, index = flip.worst_error([result.error for _, result, _ in results])
-    threshold, shift = results[index][0][:2]
-    print(f"flip: worst at {threshold:+.2f} V (common mode {shift * 1e3:+.0f} mV)")
+    threshold, shift, drive = results[index][0][:3]
+    print(f"flip: worst at {threshold:+.2f} V (common mode {shift * 1e3:+.0f} mV, pins through {drive:g} ohm)")
+    print(f"trials = {sum(result.trials for _, result, _ in results)}")
     print(f"flip_error_signed_mv = {worst * 1e3:.4f}")
     print(f"flip_error_mv = {abs(worst) * 1e3:.4f}")
     return 0

@@ -8,7 +8,7 @@ from hutin.measure import MeasureError, worst
 from hutin.spicelog import check_log
 
 # Values of the line that a trial deck echoes, in volts, coulombs, farads and seconds
-FIELDS = ("strobe", "decide", "late", "common", "threshold", "charge", "cf", "sampled", "clkc", "cmp", "fire", "supply")
+FIELDS = ("strobe", "decide", "late", "common", "threshold", "charge", "cf", "sampled", "clkc", "cmp", "supply")
 
 # Logic levels as shares of the supply
 LOW_LEVEL = 0.1
@@ -16,9 +16,6 @@ HIGH_LEVEL = 0.9
 
 # Two readings of one threshold pin pair may differ by this much (V)
 THRESHOLD_TOLERANCE = 1e-4
-
-# The one line of values that a trial deck echoes
-_TRIAL = re.compile(r"^flip_trial\b(.*)$", re.M)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -37,6 +34,7 @@ class Flip:
     error: float
     bracket: float
     charge_error: float
+    charge: float
     threshold: float
     strobe: float
     late: float
@@ -46,25 +44,25 @@ class Flip:
     trials: int
 
 
-def parse_trial(text):
-    """Values of the one flip_trial line of a trial deck's log."""
+def parse_trial(text, tag="flip_trial", fields=FIELDS):
+    """Values of the one line of a trial deck's log that starts with tag."""
     check_log(text)
-    lines = _TRIAL.findall(text)
+    lines = re.findall(rf"^{tag}\b(.*)$", text, re.M)
     if not lines:
-        raise MeasureError("the log has no flip_trial line")
+        raise MeasureError(f"the log has no {tag} line")
     if len(lines) > 1:
-        raise MeasureError(f"the log has {len(lines)} flip_trial lines")
+        raise MeasureError(f"the log has {len(lines)} {tag} lines")
 
     # Read name and value pairs
     tokens = lines[0].split()
     if len(tokens) % 2:
-        raise MeasureError(f"garbled flip_trial line: {lines[0].strip()}")
+        raise MeasureError(f"garbled {tag} line: {lines[0].strip()}")
     values = {}
     for name, text_value in zip(tokens[0::2], tokens[1::2]):
-        if name not in FIELDS:
-            raise MeasureError(f"the flip_trial line has an unknown field '{name}'")
+        if name not in fields:
+            raise MeasureError(f"the {tag} line has an unknown field '{name}'")
         if name in values:
-            raise MeasureError(f"the flip_trial line repeats '{name}'")
+            raise MeasureError(f"the {tag} line repeats '{name}'")
         try:
             value = float(text_value)
         except ValueError:
@@ -72,14 +70,14 @@ def parse_trial(text):
         if not math.isfinite(value):
             raise MeasureError(f"'{name}' is not finite")
         values[name] = value
-    missing = [name for name in FIELDS if name not in values]
+    missing = [name for name in fields if name not in values]
     if missing:
-        raise MeasureError("the flip_trial line lacks " + ", ".join(missing))
+        raise MeasureError(f"the {tag} line lacks " + ", ".join(missing))
     return values
 
 
 def decide(values):
-    """True when a trial fired, from the comparator latch and the fire bit, which must agree."""
+    """True when a trial fired, from the comparator's latch at the end of the frame."""
     supply = values["supply"]
     if supply <= 0:
         raise MeasureError(f"supply of {supply:g} V")
@@ -88,69 +86,71 @@ def decide(values):
             f"the strobe output was sampled at {values['sampled'] * 1e9:.3f} ns, "
             f"after clkc rose at {values['clkc'] * 1e9:.3f} ns"
         )
-    bits = []
-    for name in ("cmp", "fire"):
-        share = values[name] / supply
-        if share >= HIGH_LEVEL:
-            bits.append(True)
-        elif share <= LOW_LEVEL:
-            bits.append(False)
-        else:
-            raise MeasureError(f"{name} is at {values[name]:.3f} V, neither low nor high")
-    if bits[0] != bits[1]:
-        raise MeasureError(f"the latch says {int(bits[0])} and the fire bit {int(bits[1])}")
-    return bits[0]
+    share = values["cmp"] / supply
+    if share >= HIGH_LEVEL:
+        return True
+    if share <= LOW_LEVEL:
+        return False
+    raise MeasureError(f"cmp is at {values['cmp']:.3f} V, neither low nor high")
 
 
-def search_bracket(threshold, step, strobe, margin):
-    """Bracket of the charge step around a threshold, from the gain of one trial.
+def newton_step(threshold, step, strobe):
+    """Charge step of the second trial, from the gain trial alone.
 
-    The gain is strobe/step. The centre is one Newton step from the
-    trial to the threshold, so the trial's offset drops out, and the
-    bracket reaches margin volts either side of it. Returns (low, high).
+    The gain is strobe/step, taken as proportional, so the second trial
+    lands within the gain trial's offset times its gain error of the
+    threshold.
     """
     if step == 0:
         raise MeasureError("the gain trial has no charge")
-    if margin <= 0:
-        raise MeasureError(f"margin of {margin:g} V")
     gain = strobe / step
     if not gain > 0 or not math.isfinite(gain):
         raise MeasureError(f"the gain trial gives {strobe:+.4f} V for a step of {step:+.4g}, a gain of the wrong sign")
-    centre = step + (threshold - strobe) / gain
-    return centre - margin / gain, centre + margin / gain
+    return step + (threshold - strobe) / gain
 
 
-class Bisection:
-    """Bisection of the charge step between a low end that must not fire and a high end that must."""
+def secant_step(records, target):
+    """Charge step that puts the strobe output at target, on the line through the two trials nearest it."""
+    nearest = sorted(records, key=lambda record: abs(record.values["strobe"] - target))
+    first = nearest[0]
+    second = next((record for record in nearest[1:] if record.step != first.step), None)
+    if second is None:
+        raise MeasureError("a secant step needs two trials of different charge")
+    rise = second.values["strobe"] - first.values["strobe"]
+    gain = rise / (second.step - first.step)
+    if not gain > 0 or not math.isfinite(gain):
+        raise MeasureError(
+            f"trials at steps {first.step:+.4g} and {second.step:+.4g} give a gain of {gain:+.4g} V per unit, "
+            "not a positive one"
+        )
+    return first.step + (target - first.values["strobe"]) / gain
 
-    def __init__(self, low, high):
-        if not low < high:
-            raise MeasureError(f"empty bracket [{low:g}, {high:g}]")
-        self.low = low
-        self.high = high
-        self.quiet_seen = False
-        self.fired_seen = False
 
-    @property
-    def next(self):
-        return 0.5 * (self.low + self.high)
+def next_target(threshold, records, half_width, largest_bracket):
+    """Strobe output of the next trial, or None once the flip is bracketed closely enough.
 
-    def update(self, step, fired):
-        if not self.low < step < self.high:
-            raise MeasureError(f"step {step:g} is outside the bracket [{self.low:g}, {self.high:g}]")
-        if fired:
-            self.high = step
-            self.fired_seen = True
-        else:
-            self.low = step
-            self.quiet_seen = True
-
-    def check(self):
-        """Raise unless trials inside the bracket both fired and stayed quiet."""
-        if not self.quiet_seen:
-            raise MeasureError("every trial in the bracket fired, so the bracket does not straddle the flip")
-        if not self.fired_seen:
-            raise MeasureError("no trial in the bracket fired, so the bracket does not straddle the flip")
+    The flip is expected near the threshold, so trials go first to half_width
+    either side of it. While every trial decides alike, the next one goes
+    beyond the nearest of them by a span that grows fourfold. Once a quiet and
+    a fired trial are found, the gap between them is split, at half_width from
+    the threshold where that point lies inside it.
+    """
+    quiet = [record.values["strobe"] for record in records if not record.fired]
+    fired = [record.values["strobe"] for record in records if record.fired]
+    if quiet and fired:
+        low, high = max(quiet), min(fired)
+        if high - low <= largest_bracket:
+            return None
+        margin = 0.5 * half_width
+        inside = [point for point in (threshold - half_width, threshold + half_width)
+                  if low + margin < point < high - margin]
+        if inside:
+            return min(inside, key=lambda point: abs(point - 0.5 * (low + high)))
+        return 0.5 * (low + high)
+    span = 2 * half_width * 4 ** max(0, len(records) - 2)
+    if fired:
+        return min(threshold - half_width, min(fired) - span)
+    return max(threshold + half_width, max(quiet) + span)
 
 
 def flip_error(records, largest_bracket):
@@ -200,6 +200,7 @@ def flip_error(records, largest_bracket):
         error=mean("strobe") - threshold,
         bracket=bracket,
         charge_error=charge_output - threshold,
+        charge=mean("charge"),
         threshold=threshold,
         strobe=mean("strobe"),
         late=mean("late"),
@@ -210,11 +211,13 @@ def flip_error(records, largest_bracket):
     )
 
 
-def search(threshold, run, first_step, steps, margin, largest_bracket, report=print):
-    """Bisect the charge step of one threshold and return its Flip.
+def search(threshold, run, first_step, half_width, largest_bracket, most_trials, report=print):
+    """Search the charge step of one threshold's flip and return its Flip.
 
-    run(step) simulates one trial and returns its values. The first
-    trial at first_step sets the bracket, then steps trials halve it.
+    run(step) simulates one trial and returns its values. The output at the
+    strobe is linear in the charge step, so after the gain trial and one
+    Newton step every trial is placed by a secant step on the measured
+    outputs. The search fails after most_trials trials.
     """
     records = []
 
@@ -226,19 +229,44 @@ def search(threshold, run, first_step, steps, margin, largest_bracket, report=pr
             f"trial {len(records) - 1}: step {step * 1e9:.5f} ns, strobe {values['strobe']:+.6f} V, "
             f"threshold {values['threshold']:+.6f} V, fired {int(fired)}"
         )
-        return values, fired
+        return values
 
-    # Set the bracket from the gain trial
-    values, _ = trial(first_step)
-    bisection = Bisection(*search_bracket(threshold, first_step, values["strobe"], margin))
+    # Take the gain trial, then one Newton step to the threshold
+    values = trial(first_step)
+    trial(newton_step(threshold, first_step, values["strobe"]))
 
-    # Halve it
-    for _ in range(steps):
-        step = bisection.next
-        _, fired = trial(step)
-        bisection.update(step, fired)
-    bisection.check()
+    # Place the rest on the measured line until the bracket is narrow
+    while True:
+        target = next_target(threshold, records, half_width, largest_bracket)
+        if target is None:
+            break
+        if len(records) >= most_trials:
+            raise MeasureError(f"no bracket of {largest_bracket * 1e3:.3f} mV after {most_trials} trials")
+        trial(secant_step(records, target))
     return flip_error(records, largest_bracket)
+
+
+def charge_referred_error(charges, strobes, flip_charge, threshold):
+    """Threshold error of the flip charge, referred to the output by the measured gain.
+
+    The gain is the least-squares slope of the strobe outputs against the
+    delivered charges of the trials, so an offset of the integrator shows
+    in the error while the gain of the loop and Cf do not.
+    """
+    if len(charges) != len(strobes):
+        raise MeasureError(f"{len(charges)} charges against {len(strobes)} outputs")
+    if len(charges) < 2 or max(charges) - min(charges) <= 0:
+        raise MeasureError("the gain needs trials of at least two different charges")
+    values = [*charges, *strobes, flip_charge, threshold]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a charge, an output or the threshold is not finite")
+    mean_charge = sum(charges) / len(charges)
+    mean_strobe = sum(strobes) / len(strobes)
+    spread = sum((charge - mean_charge) ** 2 for charge in charges)
+    gain = sum((charge - mean_charge) * (strobe - mean_strobe) for charge, strobe in zip(charges, strobes)) / spread
+    if not gain > 0:
+        raise MeasureError(f"the output falls with the charge ({gain:+.4g} V/C)")
+    return gain * flip_charge - threshold, gain
 
 
 def worst_error(errors):

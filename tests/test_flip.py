@@ -26,7 +26,6 @@ CASE_VALUES = {
     "sampled": 1.374e-07,
     "clkc": 1.37993e-07,
     "cmp": 1.20912e-06,
-    "fire": 6.56718e-09,
     "supply": 1.8,
 }
 
@@ -37,9 +36,9 @@ CF = 1.2e-12
 SUPPLY = 1.8
 
 # Search settings as the bench uses them
-MARGIN = 0.064
-STEPS = 10
-LARGEST_BRACKET = 0.3e-3
+HALF_WIDTH = 0.3e-3
+LARGEST_BRACKET = 1e-3
+MOST_TRIALS = 16
 
 
 def _case_text():
@@ -70,7 +69,6 @@ def _neuron(threshold, error, charge_error=0.0, inverted=False):
             "sampled": 137.4e-9,
             "clkc": 137.99e-9,
             "cmp": level,
-            "fire": level,
             "supply": SUPPLY,
         }
 
@@ -79,8 +77,8 @@ def _neuron(threshold, error, charge_error=0.0, inverted=False):
 
 def _search(threshold, error, **options):
     first_step = (threshold if abs(threshold) >= 0.15 else threshold + 0.15) / 0.12e9
-    return flip.search(threshold, _neuron(threshold, error, **options), first_step, STEPS, MARGIN,
-                       LARGEST_BRACKET, report=print)
+    return flip.search(threshold, _neuron(threshold, error, **options), first_step, HALF_WIDTH, LARGEST_BRACKET,
+                       MOST_TRIALS, report=print)
 
 
 # Trial lines
@@ -120,17 +118,15 @@ def test_parse_rejects(change, message):
 
 def test_decide_reads_case_log_as_quiet():
     assert flip.decide(CASE_VALUES) is False
-    assert flip.decide(dict(CASE_VALUES, cmp=1.79, fire=1.8)) is True
-    print("case log did not fire, high levels fire")
+    assert flip.decide(dict(CASE_VALUES, cmp=1.79)) is True
+    print("case log did not fire, a high latch fires")
 
 
 @pytest.mark.parametrize(
     "changes, message",
     [
-        ({"cmp": 1.8}, "latch says 1 and the fire bit 0"),
-        ({"fire": 1.8}, "latch says 0 and the fire bit 1"),
         ({"cmp": 0.9}, "neither low nor high"),
-        ({"fire": 0.5}, "neither low nor high"),
+        ({"cmp": 0.5}, "neither low nor high"),
         ({"clkc": 1.37e-07}, "after clkc rose"),
         ({"supply": 0.0}, "supply"),
     ],
@@ -141,42 +137,73 @@ def test_decide_rejects(changes, message):
     print(f"rejected: {message}")
 
 
-# Bracket and bisection
+# Trial placement
 
-def test_search_bracket_known_answer():
-    low, high = flip.search_bracket(0.3, 2e-9, 0.25, 0.064)
-    print(f"bracket {low:.6g} to {high:.6g} s")
-    assert low == pytest.approx(2.4e-9 - 0.512e-9, rel=1e-9)
-    assert high == pytest.approx(2.4e-9 + 0.512e-9, rel=1e-9)
+def test_newton_step_known_answer():
+    step = flip.newton_step(0.3, 2e-9, 0.25)
+    print(f"second trial at {step:.6g} s")
+    assert step == pytest.approx(2.4e-9, rel=1e-9)
 
     # Show that a negative step with a negative output gives the same gain
-    low, high = flip.search_bracket(-0.3, -2e-9, -0.25, 0.064)
-    assert low == pytest.approx(-2.4e-9 - 0.512e-9, rel=1e-9)
-    assert high == pytest.approx(-2.4e-9 + 0.512e-9, rel=1e-9)
+    assert flip.newton_step(-0.3, -2e-9, -0.25) == pytest.approx(-2.4e-9, rel=1e-9)
 
 
 @pytest.mark.parametrize("step, strobe", [(2e-9, -0.25), (-2e-9, 0.25), (0.0, 0.25), (2e-9, 0.0)])
-def test_search_bracket_rejects_wrong_gain(step, strobe):
+def test_newton_step_rejects_wrong_gain(step, strobe):
     with pytest.raises(MeasureError):
-        flip.search_bracket(0.3, step, strobe, 0.064)
+        flip.newton_step(0.3, step, strobe)
     print(f"step {step:g}, strobe {strobe:g} rejected")
 
 
-def test_bisection_halves_toward_the_flip():
-    bisection = flip.Bisection(0.0, 1.0)
-    assert bisection.next == 0.5
-    bisection.update(0.5, fired=True)
-    with pytest.raises(MeasureError, match="every trial in the bracket fired"):
-        bisection.check()
-    assert (bisection.low, bisection.high) == (0.0, 0.5)
-    bisection.update(0.25, fired=False)
-    assert (bisection.low, bisection.high) == (0.25, 0.5)
-    bisection.check()
-    with pytest.raises(MeasureError, match="outside"):
-        bisection.update(0.75, fired=True)
-    with pytest.raises(MeasureError, match="empty"):
-        flip.Bisection(1.0, 1.0)
-    print("bisection keeps the quiet end low and the firing end high")
+def _placed(step, strobe, fired=False):
+    return flip.Record(step, dict(CASE_VALUES, strobe=strobe), fired)
+
+
+def test_secant_step_known_answer_both_orders():
+    records = [_placed(1.0, 0.10), _placed(3.0, 0.30), _placed(9.0, 0.95)]
+    for ordered in (records, records[::-1]):
+        step = flip.secant_step(ordered, 0.25)
+        print(f"target 0.25 V at step {step:.6g}")
+        assert step == pytest.approx(2.5, rel=1e-9)
+
+    # Show that the two trials nearest the target set the line
+    assert flip.secant_step(records, 0.9) == pytest.approx(3.0 + (0.9 - 0.30) * 6.0 / 0.65, rel=1e-9)
+
+
+def test_secant_step_rejects():
+    with pytest.raises(MeasureError, match="two trials of different charge"):
+        flip.secant_step([_placed(1.0, 0.1), _placed(1.0, 0.1)], 0.2)
+    with pytest.raises(MeasureError, match="not a positive one"):
+        flip.secant_step([_placed(1.0, 0.3), _placed(3.0, 0.1)], 0.2)
+    print("one charge and a falling output rejected")
+
+
+def test_next_target_straddles_the_threshold_first():
+    fired_above = [_placed(1.0, 0.2, False), _placed(2.0, 0.3010, True)]
+    assert flip.next_target(0.3, fired_above, 1e-4, 3e-4) == pytest.approx(0.2999, abs=1e-12)
+    quiet_below = [_placed(1.0, 0.2, False), _placed(2.0, 0.2990, False)]
+    assert flip.next_target(0.3, quiet_below, 1e-4, 3e-4) == pytest.approx(0.3001, abs=1e-12)
+    print("the first trial after the Newton step lies 0.1 mV beyond the threshold")
+
+
+def test_next_target_grows_then_splits():
+    records = [_placed(1.0, 0.2, False), _placed(2.0, 0.2990, False), _placed(3.0, 0.3001, False)]
+    assert flip.next_target(0.3, records, 1e-4, 3e-4) == pytest.approx(0.3001 + 8e-4, abs=1e-12)
+    records.append(_placed(4.0, 0.3009, True))
+    target = flip.next_target(0.3, records, 1e-4, 3e-4)
+    print(f"bracket 0.3001 to 0.3009 V split at {target:.6f} V")
+    assert target == pytest.approx(0.3005, abs=1e-12)
+    records.append(_placed(3.5, 0.3005, True))
+    assert flip.next_target(0.3, records, 1e-4, 3e-4) == pytest.approx(0.3003, abs=1e-12)
+    records.append(_placed(3.3, 0.3003, True))
+    assert flip.next_target(0.3, records, 1e-4, 3e-4) is None
+
+
+def test_next_target_prefers_the_threshold_side():
+    records = [_placed(1.0, 0.2999, False), _placed(2.0, 0.3030, True)]
+    target = flip.next_target(0.3, records, 1e-4, 3e-4)
+    print(f"bracket 0.2999 to 0.3030 V, next at {target:.6f} V")
+    assert target == pytest.approx(0.3001, abs=1e-12)
 
 
 # Whole searches on a linear neuron
@@ -187,25 +214,40 @@ def test_search_known_error(threshold, error):
     result = _search(threshold, error)
     print(f"threshold {threshold:+.2f} V, comparator error {error * 1e3:+.2f} mV: measured "
           f"{result.error * 1e3:+.4f} mV, bracket {result.bracket * 1e3:.4f} mV")
-    assert result.error == pytest.approx(error, abs=0.2e-3)
+    assert result.error == pytest.approx(error, abs=0.5e-3)
     assert 0 < result.bracket <= LARGEST_BRACKET
-    assert result.charge_error == pytest.approx(error, abs=0.2e-3)
+    assert result.charge_error == pytest.approx(error, abs=0.5e-3)
     assert result.threshold == threshold
-    assert result.trials == STEPS + 1
+    assert result.trials <= MOST_TRIALS
+
+
+@pytest.mark.parametrize("error, most", [(0.0, 4), (0.0002, 4), (-0.00025, 4), (0.0008, 6), (-0.0012, 6)])
+def test_search_near_the_threshold_is_short(error, most):
+    result = _search(0.3, error)
+    print(f"comparator error {error * 1e3:+.3f} mV found in {result.trials} trials")
+    assert result.error == pytest.approx(error, abs=0.5e-3)
+    assert result.trials <= most
 
 
 def test_search_reports_charge_error_apart():
     result = _search(0.3, 0.015, charge_error=-0.005)
     print(f"strobe error {result.error * 1e3:+.4f} mV, charge error {result.charge_error * 1e3:+.4f} mV")
-    assert result.error == pytest.approx(0.015, abs=0.2e-3)
-    assert result.charge_error == pytest.approx(0.010, abs=0.2e-3)
+    assert result.error == pytest.approx(0.015, abs=0.5e-3)
+    assert result.charge_error == pytest.approx(0.010, abs=0.5e-3)
 
 
 @pytest.mark.parametrize("error", [0.08, -0.08])
-def test_search_outside_the_bracket_fails(error):
-    with pytest.raises(MeasureError, match="does not straddle"):
+def test_search_measures_a_large_error(error):
+    result = _search(0.3, error)
+    print(f"an error of {error * 1e3:+.0f} mV measured as {result.error * 1e3:+.3f} mV in {result.trials} trials")
+    assert result.error == pytest.approx(error, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("error", [0.4, -0.4])
+def test_search_beyond_its_trials_fails(error):
+    with pytest.raises(MeasureError, match="no bracket"):
         _search(0.3, error)
-    print(f"an error of {error * 1e3:+.0f} mV leaves the bracket")
+    print(f"an error of {error * 1e3:+.0f} mV is not bracketed within {MOST_TRIALS} trials")
 
 
 def test_search_with_inverted_decision_fails():
@@ -219,7 +261,7 @@ def test_search_stops_on_a_failed_trial():
         raise MeasureError("ngspice exited with 1")
 
     with pytest.raises(MeasureError, match="exited"):
-        flip.search(0.3, run, 2e-9, STEPS, MARGIN, LARGEST_BRACKET, report=print)
+        flip.search(0.3, run, 2e-9, HALF_WIDTH, LARGEST_BRACKET, MOST_TRIALS, report=print)
 
 
 # Flip error from trial records

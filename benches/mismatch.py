@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Firing-threshold error of one mismatch sample."""
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from hutin import flip  # noqa: E402
+from hutin.measure import MeasureError  # noqa: E402
+
+TEMPLATE = ROOT / "benches" / "mismatch_trial.spice"
+COLUMN = ROOT / "benches" / "column.spice"
+WIRING = ROOT / "spice" / "wiring.spice"
+FIELDS = ("strobe", "decide", "late", "common", "threshold", "charge", "input", "sampled", "clkc", "latch", "supply")
+
+# Threshold near full scale, where a common-mode gap would weigh most
+THRESHOLD = 0.57
+
+# Packet width of the gain trial, about 0.57 V of output at tt
+FIRST_WIDTH = 3.5e-9
+
+# Search as in the flip bench
+HALF_WIDTH = 0.3e-3
+LARGEST_BRACKET = 1e-3
+MOST_TRIALS = 16
+
+
+def report(text):
+    print(f"mismatch: {text}", flush=True)
+
+
+class Trials:
+    """Runs one sample's trial decks, one ngspice process each, in the run folder."""
+
+    def __init__(self, folder, includes):
+        self.folder = folder
+        self.includes = includes
+        self.count = 0
+        self.done = []
+
+    def __call__(self, width, packet=1):
+        name = f"trial_{self.count:02d}"
+        self.count += 1
+        title, body = TEMPLATE.read_text().split("\n", 1)
+
+        # Write the deck
+        lines = [f"{title}, {name}"]
+        lines += [f".include {path}" for path in self.includes]
+        lines.append(f".param vth={THRESHOLD:.6g} width_p={width:.9e} packet={packet}")
+        (self.folder / f"{name}.spice").write_text("\n".join(lines) + "\n" + body)
+
+        # Run it on one thread
+        log = self.folder / f"{name}.log"
+        with log.open("w") as output:
+            completed = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if completed.returncode != 0:
+            raise MeasureError(f"ngspice exited with {completed.returncode} on {name}, see {log}")
+        try:
+            values = flip.parse_trial(text, "mismatch_trial", FIELDS)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}, see {log}") from None
+
+        # Read the latch as the search's decision
+        values = dict(values, cmp=values["latch"], cf=1.0)
+        if packet:
+            self.done.append(values)
+        return values
+
+
+def includes():
+    """Files each trial deck includes, all of which must exist."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(", ".join(missing) + " not set; run the bench with signoff")
+    paths = [pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), COLUMN, WIRING]
+    for path in [*paths, TEMPLATE]:
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice is not on the PATH")
+    return [str(path) for path in paths]
+
+
+def main():
+    try:
+        trials = Trials(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), includes())
+
+        # Measure the output with no charge
+        zero = trials(FIRST_WIDTH, packet=0)
+        report(f"no charge: output {zero['strobe'] * 1e3:+.4f} mV, OTA input {zero['input'] * 1e3:+.4f} mV")
+
+        # Search the flip, then refer its charge to the output
+        result = flip.search(THRESHOLD, trials, FIRST_WIDTH, HALF_WIDTH, LARGEST_BRACKET, MOST_TRIALS, report)
+        error, gain = flip.charge_referred_error([values["charge"] for values in trials.done],
+                                                 [values["strobe"] for values in trials.done],
+                                                 result.charge, result.threshold)
+    except MeasureError as error:
+        print(f"mismatch: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print the sample's figures
+    report(f"flip at {result.strobe:+.6f} V of output in {result.trials} trials, gain {gain * 1e-12:.4f} V/pC")
+    print(f"zero_output_mv = {zero['strobe'] * 1e3:.4f}")
+    print(f"ota_offset_mv = {zero['input'] * 1e3:.4f}")
+    print(f"comparator_offset_mv = {result.error * 1e3:.4f}")
+    print(f"trials = {result.trials + 1}")
+    print(f"threshold_error_mv = {error * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
