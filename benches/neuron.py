@@ -18,7 +18,7 @@ from hutin.measure import MeasureError  # noqa: E402
 BENCHES = ROOT / "benches"
 SEQUENCER = ROOT / "build" / "sequencer" / "sequencer.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-FIELDS = ("number", "vout", "vth", "vcm", "fired", "place")
+FIELDS = ("number", "vout", "vth", "vcm", "icm", "fired", "place")
 
 # The fixed frames, and the placed frames after the last fixed frame again
 RUNS = {
@@ -48,10 +48,10 @@ def includes():
     return paths
 
 
-def run(name, folder, paths):
+def run(name, folder, paths, cf_wiring):
     """Write and simulate one run's deck, and return its frames and its summary."""
     deck, pattern, count, summary = RUNS[name]
-    title, body = (BENCHES / deck).read_text().split("\n", 1)
+    title, body = (BENCHES / deck).read_text().replace("@CF_WIRING@", f"{cf_wiring:.6e}").split("\n", 1)
     lines = [title] + [f".include {path}" for path in [*paths, BENCHES / pattern]]
     (folder / f"{name}.spice").write_text("\n".join(lines) + "\n" + body)
     report(f"simulating the {name} frames")
@@ -74,13 +74,16 @@ def main():
     try:
         paths = includes()
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        cf_wiring = neuron.plate_coupling(paths[1].read_text())
+        report(f"wiring across Cf in the integrator's netlist: {cf_wiring * 1e15:.3f} fF")
 
         # Simulate both runs side by side
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            futures = {name: pool.submit(run, name, folder, paths) for name in RUNS}
+            futures = {name: pool.submit(run, name, folder, paths, cf_wiring) for name in RUNS}
             results = {name: future.result() for name, future in futures.items()}
         frames = results["fixed"][0] + results["placed"][0]
         judged = neuron.judge(frames)
+        slope, intercept = neuron.common_mode_slope(frames)
     except MeasureError as error:
         print(f"neuron: error: {error}", file=sys.stderr)
         return 1
@@ -89,7 +92,8 @@ def main():
     for frame in frames:
         distance = (frame["vout"] - frame["vth"]) * 1e3
         report(f"frame {frame['number']:.0f}: charge output {frame['vout']:+.5f} V, threshold {frame['vth']:+.5f} V, "
-               f"distance {distance:+.3f} mV, fire {frame['fired']:.0f}, strobe common mode {frame['vcm']:.5f} V")
+               f"distance {distance:+.3f} mV, fire {frame['fired']:.0f}, strobe common mode {frame['vcm']:.5f} V "
+               f"at {frame['icm'] * 1e6:.2f} uA of column common-mode current")
     summary = results["fixed"][1]
     if judged.misplaced:
         report(f"{judged.misplaced} placed frames lie more than 1 mV from their place beside the threshold")
@@ -100,6 +104,8 @@ def main():
     print(f"wordline_delay_ns = {summary['wordline'] * 1e9:.4f}")
     print(f"reset_residue_mv = {summary['residue'] * 1e3:.4f}")
     print(f"idd_ma = {summary['idd'] * 1e3:.5f}")
+    print(f"vocm_at_no_current_mv = {(intercept - neuron.VOCM) * 1e3:.4f}")
+    print(f"vocm_per_column_current_mv_per_ua = {slope * 1e-3:.5f}")
     print(f"vocm_error_mv = {judged.cm_error * 1e3:.4f}")
     print(f"wrong_fires = {judged.wrong + judged.misplaced}")
     return 0

@@ -1,9 +1,15 @@
 HUTIN neuron, twelve frames of known charge
 * benches/neuron.py writes the includes after the title line: the models, the
 * cells, the neuron bench circuit and the fixed frames' pattern.
+* Looser tolerance than the other benches: at reltol 1e-3 every frame's output moved by
+* 0.43 mV or less and the common mode by 0.23 mV at tt, in 42% of the CPU time (README).
+.options reltol=1e-3
 
 .control
 set num_threads=1
+
+* Wiring across Cf in the extracted integrator, which the copy lacks
+let cf_wiring = @CF_WIRING@
 save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) i(vsp) i(vsn) i(vdd) v(xdut.rsti) v(xdut.clkc)
 
 * Steps of at most 100 ps gave every frame's output within 0.03 mV of 50 ps
@@ -12,7 +18,7 @@ tran 20p 600n 0 100p
 
 * Feedback capacitance from the copy
 meas tran vcal find v(cal) at=110n
-let cf = 1e-13 / vcal
+let cf = 1e-13 / vcal + cf_wiring
 
 * Read every frame's charge, strobe outputs, threshold and fire bit
 let frame = 1
@@ -31,8 +37,9 @@ while frame <= 12
   let vout = (qp - qn) / cf
   let vth = thp - thn
   let vcm = (vop + von) / 2
+  let icm = (qp + qn) / 2 / 25n
   let fired = bit gt 0.9
-  echo "neuron_frame $&frame number $&frame vout $&vout vth $&vth vcm $&vcm fired $&fired place 0"
+  echo "neuron_frame $&frame number $&frame vout $&vout vth $&vth vcm $&vcm icm $&icm fired $&fired place 0"
   let frame = frame + 1
 end
 

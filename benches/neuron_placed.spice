@@ -3,15 +3,21 @@ HUTIN neuron, ten frames placed beside near-full-scale thresholds
 * cells, the neuron bench circuit and the placed frames' pattern. Frame 0 is
 * the last fixed frame, so that each placed frame follows the frame that it
 * follows in the fixed run.
+* Looser tolerance than the other benches: at reltol 1e-3 every frame's output moved by
+* 0.43 mV or less and the common mode by 0.23 mV at tt, in 42% of the CPU time (README).
+.options reltol=1e-3
 
 .control
 set num_threads=1
+
+* Wiring across Cf in the extracted integrator, which the copy lacks
+let cf_wiring = @CF_WIRING@
 save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) v(placed) i(vsp) i(vsn)
 
 * Measure the placed frames' outputs in a first pass
 tran 20p 498n 0 100p
 meas tran vcal_first find v(cal) at=110n
-let cf_first = 1e-13 / vcal_first
+let cf_first = 1e-13 / vcal_first + cf_wiring
 let first = vector(11)
 let frame = 1
 while frame <= 10
@@ -51,7 +57,7 @@ tran 20p 520n 0 100p
 
 * Feedback capacitance from the copy
 meas tran vcal find v(cal) at=110n
-let cf = 1e-13 / vcal
+let cf = 1e-13 / vcal + cf_wiring
 
 * Read every frame, numbered as in the whole pattern
 let frame = 0
@@ -71,10 +77,11 @@ while frame <= 10
   let vout = (qp - qn) / cf
   let vth = thp - thn
   let vcm = (vop + von) / 2
+  let icm = (qp + qn) / 2 / 25n
   let fired = bit gt 0.9
   let record = frame + 1
   let number = frame + 12
-  echo "neuron_frame $&record number $&number vout $&vout vth $&vth vcm $&vcm fired $&fired place $&place"
+  echo "neuron_frame $&record number $&number vout $&vout vth $&vth vcm $&vcm icm $&icm fired $&fired place $&place"
   let frame = frame + 1
 end
 echo "neuron_placed 1 cf $&cf"
