@@ -69,3 +69,25 @@ With one cell current, the model bench's first agreement was 2.45% at tt. Two ef
 ## Comparator alone with unequal drive
 
 The model bench's first comparator deck drove the inputs through 100 ohm and the threshold pins through 1 kohm and 1 pF. At a 0.5 V threshold it flipped 55 to 60 mV early, because the kickback that the dummies give back only cancels between pins that see the same impedance. The integrator's outputs have about 1/(beta gm), near 1 kohm, of closed-loop output impedance, so all four pins are now driven through 1 kohm and 1 pF, and the flip lies within 5 mV of the threshold.
+
+## Flip moved by the threshold driver
+
+The flip search of the flip bench, run at tt on commit ed8d307 with only the threshold pins' source changed, flipped within 2.6 mV of plus and minus 0.55 V through 1 kohm and 1 pF, 6.8 mV through 5 kohm, and more than 22 mV through 100 ohm. The gate dummies give back the charge that each input device draws at the strobe, but the charge cancels only between pins that see the same impedance, and a pin behind 100 ohm recovers in 0.1 ns where the integrator's outputs take about 1 ns. A DAC buffer or a bank's shared reference line looks like the 100 ohm case. The comparator was rebuilt to subtract the threshold on two sampling capacitors. Through reset and integration each capacitor's outer plate sits on its threshold pin while its StrongARM-side plate is held at vocm, and at the end of integration the inner plate is released and the outer plate moves to the integrator output, so the comparator always decides near zero and its threshold pins are disconnected at the strobe. The two-pair input stage and its dummies were removed.
+
+## Kickback through the comparator's output switches
+
+The first cut of the capacitive front end fed the StrongARM's input pair straight from the sampling capacitors. In a flip trial at +0.3 V (tt, whole neuron) an output 11 mV above the threshold did not fire, and at -0.55 V an output 36 mV below it fired. At the strobe both gates dropped by the input devices' channel charge (gp by 167 mV, gn by 122 mV), and each got its charge back through its capacitor and its output switch, whose resistance follows the output level, so the two sides recovered at different rates and a +13.6 mV input turned into -31 mV. A continuous preamplifier (nfet_01v8_lvt pair on vbn, pfet_01v8_lvt diode loads, gain near 1.9) now sits between the capacitors and the StrongARM. Its outputs are equal at the flip and take the kick alike, and because the threshold is already subtracted it never sees a large input. A scratch search on the schematic cells then flipped within 1.02 mV of the threshold at tt, ss_cold and ff_hot, through 100 ohm, 1 kohm and 5 kohm.
+
+## Extracted Cf above the bench's copy
+
+With the integrator drawn and extracted, the neuron bench at tt counted two wrong fire bits, both frames placed 25 mV from a 0.53 V threshold. The bench judges each frame by its charge over a schematic copy of Cf (1.2168 pF), while the extracted integrator holds 53.5 fF more on each side, because Magic counts metal 4 over metal 3 inside the capm area (about 84 aF/um2), which the kit's MIM model already holds. Frame 13's real output was 0.5305 V against a 0.5319 V threshold. The neuron and flip benches now add the wiring that the extracted netlist holds across each Cf (the capacitors between colp and outp and between coln and outn, less those across the sides) to the copy's value, so a frame is judged by the capacitance that the simulated integrator has. The extra capacitance is an artifact of the extraction, so every extracted bench sees a gain about 4.5% lower than the silicon would. The CMFB's 240 fF units carry 10.7 fF of the same.
+
+## Comparator's capacitors joining the outputs before the strobe
+
+The comparator's outer plates move from the threshold pins to the outputs 0.4 ns after integ falls, 2 ns before the strobe, and the charge that they draw, (1 - a) Cs times the output's distance from the threshold on each side, has not fully settled when the output is read at 37.4 ns. At the flip the distance is only the common-mode gap on both sides, so the firing point does not move, but far from the threshold the output reads up to 1.6% of its value short. The model bench, which reads eight frames against a zero threshold, went from 1.25% to 1.61% of full scale at tt. Moving the plates earlier needs a phase that the sequencer does not have (tick 6), and the plates cannot meet the threshold for less than the reset phase without a 5 kohm driver's error, so it was left as it is.
+
+## Layout rules met while drawing the rest of the neuron
+
+- Bias: nsdm.1 (0.38 um) failed between XMC3 and the halves of XMC2 with a 0.6 um row gap, which is now 0.7 um. The iref landing was a 0.4 um via stack under the 0.24 um2 metal 3 minimum area, and it now has a 0.6 by 0.5 um pad.
+- Integrator: a four-finger NMOS at L = 0.15 with every gate pad on one side broke poly.2, so alternate fingers are contacted above and below. A tap strip drawn in another Drawing than the ring it touched put cuts on top of cuts, because the duplicate check works within one Drawing, so the strip now butts the ring with an li patch across the seam. The dummy MIM units of the side columns had no short of their own and LVS saw four capacitor classes, so each now has a metal 4 stub and via 3 to its bottom plate.
+- Phases: each gate column drawn with its own implant and npc boxes left 0.15 to 0.2 um gaps that broke npc.2, nsdm.1 and psdm.1, so one box of each now covers the whole row.
