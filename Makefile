@@ -7,7 +7,7 @@ CONFIG := signoff/hutin.toml
 SEQUENCER := build/sequencer/sequencer.spice
 
 .PHONY: all sequencer gmid test signoff pending plot clean
-.PHONY: layout layout-png
+.PHONY: layout layout-png floorplan
 
 all: build/neuron_tt.png
 
@@ -71,6 +71,10 @@ flow:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout doc/layout.png
+
+# Estimated wiring between the cells from the floorplan, into spice/wiring.spice and spice/wiring_sequencer.spice
+floorplan: layout
+	$(PYTHON) scripts/floorplan.py build/layout
 
 clean:
 	rm -rf build
