@@ -66,7 +66,7 @@ def test_committed_wiring_matches_the_drawn_cells(tmp_path):
 
 
 def test_a_missing_pin_label_fails(tmp_path):
-    gdstk = pytest.importorskip("gdstk")
+    import gdstk
     for cell in floorplan.PLACEMENT:
         library = gdstk.read_gds(str(LAYOUT / f"{cell}.gds"))
         if cell == "ota":
