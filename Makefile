@@ -31,7 +31,7 @@ build/neuron_tt.png: $(SEQUENCER) layout scripts/plot_neuron.py benches/neuron.p
 
 test: $(SEQUENCER) layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/ota_cmfb.toml
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
