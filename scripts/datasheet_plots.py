@@ -84,7 +84,7 @@ def output_against_charge(spec, path):
                               ("vout", "outp", "outn", "vth", "charge", "time"))
     plt, fig, axis = figure()
     axis.plot([(frame["qp"] - frame["qn"]) * 1e12 for frame in transistor],
-              [frame["vout"] for frame in transistor], "o", label="transistors, extracted OTA and CMFB")
+              [frame["vout"] for frame in transistor], "o", label="transistors, every analog cell extracted")
     axis.plot([frame["charge"] * 1e12 for frame in predicted], [frame["vout"] for frame in predicted], "x",
               label="model")
     axis.set_xlabel("Qp - Qn delivered (pC)")
@@ -94,22 +94,25 @@ def output_against_charge(spec, path):
 
 
 def flip(spec, path):
-    """Flip error of the flip bench at each threshold."""
+    """Flip error of the flip bench at each threshold, with each threshold driver."""
     text = (spec / "flip" / "tt" / "command.log").read_text()
-    points = []
-    for name, value in re.findall(r"^error_([mp]?\d+p\d+)_mv = (\S+)$", text, re.M):
+    drives = {}
+    for name, drive, value in re.findall(r"^error_([mp]?\d+p\d+)(_r\w+)?_mv = (\S+)$", text, re.M):
         sign = -1 if name.startswith("m") else 1
         threshold = sign * float(name.lstrip("mp").replace("p", "."))
-        points.append((threshold, float(value)))
-    if len(points) < 5:
-        raise MeasureError(f"the flip bench's log holds {len(points)} thresholds, not 5")
-    points.sort()
+        label = {"": "1 kohm", "_r100": "100 ohm", "_r5k": "5 kohm"}.get(drive, drive)
+        drives.setdefault(label, []).append((threshold, float(value)))
+    if len(drives.get("1 kohm", [])) < 5:
+        raise MeasureError("the flip bench's log holds fewer than 5 thresholds through 1 kohm")
     plt, fig, axis = figure()
-    axis.plot([point[0] for point in points], [point[1] for point in points], "o-")
+    for (label, points), marker in zip(sorted(drives.items()), ("o-", "s", "^")):
+        points.sort()
+        axis.plot([point[0] for point in points], [point[1] for point in points], marker, label=label)
     axis.axhline(10, color="gray", linestyle=":")
     axis.axhline(-10, color="gray", linestyle=":")
     axis.set_xlabel("threshold (V)")
     axis.set_ylabel("output at the flip less threshold (mV)")
+    axis.legend(fontsize=8, title="threshold pins through", title_fontsize=8)
     save(plt, fig, axis, path)
 
 
@@ -117,7 +120,7 @@ def mismatch(spec, path):
     """Threshold error of the 30 mismatch samples."""
     errors = []
     for sample in range(1, 31):
-        log = (spec / "mismatch" / f"tt_sample_{sample}" / "run.log").read_text()
+        log = (spec / "mismatch" / f"tt_sample_{sample}" / "command.log").read_text()
         found = re.findall(r"^threshold_error_mv = (\S+)$", log, re.M)
         if len(found) != 1:
             raise MeasureError(f"sample {sample} printed {len(found)} threshold errors")
