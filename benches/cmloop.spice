@@ -34,7 +34,7 @@ Vclk clkc 0 0
 * Integrator and its loads, word lines and packets off
 Xbias vdd 0 iref vbp vbpc vbnc vbn bias
 Xota vdd 0 coln colp outp outn vcmfb_ota vbp vbpc vbnc vbn ota
-Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p2 p2b inits initsb cmfb
+Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p1 p1b p2 p2b p2 p2b inits initsb cmfb
 Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd 0 integrator
 Xcolumn colp coln 0 vddc 0 vcell vpacket 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
 

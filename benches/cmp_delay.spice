@@ -45,7 +45,7 @@ Cthn thn 0 1p
 * the strobe passes the same buffer here on its way to the phases block.
 Xseq vdd 0 clk rst_n cmp rst integ strobe_core init fire sequencer
 Xport strobe_core 0 0 vdd vdd strobe sky130_fd_sc_hd__clkdlybuf4s15_1
-Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb phases
+Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p1d p1db p2 p2b p2d p2db clkc inits initsb integw zero zerob load loadb sense senseb phases
 Xcmp vdd 0 inp inn thp thn vocm vbn clkc zero zerob load loadb sense senseb cmp cmpb comparator
 Cwire cmp 0 5f $ estimated wiring from the latch to the sequencer's input buffer
 Cfire fire 0 5f

@@ -22,7 +22,7 @@ rint ints integ 100
 vstb stbs 0 PULSE(0 {vdd} 37.5n 0.1n 0.1n 2.4n 40n)
 rstb stbs strobe 100
 vini init 0 0
-xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb phases
+xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p1d p1db p2 p2b p2d p2db clkc inits initsb integw zero zerob load loadb sense senseb phases
 
 * Frames: 0 sets q low, 1 and 2 take the delay at +2 and -2 mV, 3 to 8 are the fixed cases
 * (vth +0.3 V, -0.57 V and +0.57 V, input 5 mV above then below). Levels move 2 ns into each frame.

@@ -49,10 +49,10 @@ Rpkn pktn_src pktn 100
 * Analog blocks as wired in the neuron, and the column
 Xbias vdd 0 iref vbp vbpc vbnc vbn bias
 Xota vdd 0 coln colp outp outn vcmfb vbp vbpc vbnc vbn ota
-Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p2 p2b inits initsb cmfb
+Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p1d p1db p2 p2b p2d p2db inits initsb cmfb
 Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd 0 integrator
 Xcmp vdd 0 outp outn vthp vthn vocm vbn clkc zero zerob load loadb sense senseb cmp cmpb comparator
-Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb phases
+Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p1d p1db p2 p2b p2d p2db clkc inits initsb integw zero zerob load loadb sense senseb phases
 Vsp colp colp_column 0
 Vsn coln coln_column 0
 Xcolumn colp_column coln_column integw vddc 0 vcell vpacket wp wp wp wp wp wp wp wp wn wn wn wn wn wn wn wn pktp pktn column

@@ -33,7 +33,7 @@ Rthn thns thn 1k
 Cthn thn 0 1p
 
 Xbias vdd 0 iref vbp vbpc vbnc vbn bias
-Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb phases
+Xphases vdd 0 rst integ strobe init rsti rstib rsto rstob p1 p1b p1d p1db p2 p2b p2d p2db clkc inits initsb integw zero zerob load loadb sense senseb phases
 Xdut vdd 0 inp inn thp thn vocm vbn clkc zero zerob load loadb sense senseb q qb comparator
 Cq q 0 5f
 Cqb qb 0 5f

@@ -6,8 +6,8 @@ import sys
 
 import gdstk
 
-from drawing import (BAR, ENDCAP, LVTN, MET1, MET2, MET3, MET4, MIM_ENCLOSURE, NWELL, TAP_WIDTH, VIA1, Drawing, Row,
-                     drop, island, mim, trunk, units)
+from drawing import (BAR, ENDCAP, LVTN, MET1, MET2, MET3, MET4, MIM_ENCLOSURE, NWELL, PAD, POLY, TAP_WIDTH, VIA1, Drawing,
+                     Row, drop, island, mim, trunk, units)
 
 
 def draw_ota():
@@ -17,7 +17,7 @@ def draw_ota():
     space = 0.5          # between rows, bars and taps
 
     # Trunk columns, P side left, N side mirrored
-    x_fold, x_in, x_tail, x_out, x_top, x_vbp, x_sink = 1.6, 3.2, 5.0, 6.0, 8.5, 16.6, 14.9
+    x_fold, x_in, x_tail, x_out, x_top, x_tails, x_vbp, x_sink = 1.6, 3.2, 5.0, 6.0, 8.5, 9.9, 16.6, 14.9
 
     def below(row, top, gap=space):
         """Place a row centred on x = 0 whose top bar or endcap is gap under top."""
@@ -40,49 +40,58 @@ def draw_ota():
     d.tap("n", -half, y_ab - TAP_WIDTH, half, y_ab)
     y = y_ab - TAP_WIDTH
 
-    # Draw PMOS cascodes XMP5 (A) and XMP6 (B)
-    # Their sources differ, so each island holds two fingers round one drain.
-    cascode_p = {"A": island("topp", [("outp", "vbpc", "vbpc")]), "B": island("topn", [("outn", "vbpc", "vbpc")])}
+    # Draw PMOS cascodes XMP5 (A) and XMP6 (B), with the tail cascode XMTC (T) at both ends
+    # Their sources differ, so each island holds two fingers round one drain. XMTC's fingers are
+    # the output cascodes' own size and share their vbpc bar, so its halves take the row's ends.
+    cascode_p = {"A": island("topp", [("outp", "vbpc", "vbpc")]), "B": island("topn", [("outn", "vbpc", "vbpc")]),
+                 "T": island("tails", [("tail", "vbpc", "vbpc")])}
     dummy_p = (["vdd", "vdd"], [None])
-    row_b = Row("p", 14.25, 0.5, [dummy_p] + [cascode_p[c] for c in "ABBABAAB"] + [dummy_p], top=["vbpc"],
-                drains=["outp", "outn"])
+    row_b = Row("p", 14.25, 0.5, [dummy_p] + [cascode_p[c] for c in "TTTTABBABAABTTTT"] + [dummy_p], top=["vbpc"],
+                drains=["outp", "outn", "tail"])
     y = below(row_b, y)
     y_bc = y - space
     d.tap("n", -half, y_bc - TAP_WIDTH, half, y_bc)
     y_bc -= TAP_WIDTH
 
-    # Draw input pair XMP1 (A) and XMP2 (B), ABBA over BAAB
+    # Size the input pair XMP1 (A) and XMP2 (B), ABBA over BAAB, and its well
     pair_a, pair_b = ("foldp", "inp", "inp"), ("foldn", "inn", "inn")
-    hole_top = y_bc - 0.18
-    well_top = hole_top - 1.27
-    ring_top = well_top - 0.18
     row_i1 = Row("p", 12.0, 0.5, [island("tail", units("ABBA", pair_a, pair_b), True, True)], top=["inp"], lvt=True,
                  drains=["foldp", "foldn"])
     row_i2 = Row("p", 12.0, 0.5, [island("tail", units("BAAB", pair_a, pair_b), True, True)], top=["inp"], lvt=True,
                  drains=["foldp", "foldn"])
-    y = below(row_i1, ring_top - TAP_WIDTH)
-    y = below(row_i2, y)
-    ring_bottom = y - space - TAP_WIDTH
+    ring_height = 2 * TAP_WIDTH + 3 * space + sum(row.above + row.w + row.below for row in (row_i1, row_i2))
     ring_x = row_i1.width / 2 + 0.8 + TAP_WIDTH
-    d.ring("n", -ring_x, ring_bottom, ring_x, ring_top)
     well_x = ring_x + 0.18
-    well_bottom = ring_bottom - 0.18
-    d.box(NWELL, -well_x, well_bottom, well_x, well_top)
-    d.box(LVTN, row_i1.x0 - 0.3, row_i2.y0 - 0.3, row_i1.x1 + 0.3, row_i1.y1 + 0.3)
     hole_x = well_x + 1.27
 
-    # Draw tail halves beside the pair
+    # Draw tail halves XMT beside the pair, five rows of five units each
+    # Each row ends in a one-finger drain on the side of the pair, so the halves stay mirror images.
     tail_rows = []
     for sign in (-1, 1):
         y = y_bc
-        for k in range(4):
-            row = Row("p", 5.12, 1.0, [island("vdd", [("tail", "vbp", "vbp")] * 3)], top=["vbp"], drains=["tail"])
+        for k in range(5):
+            single = {"left_single": ("tails", "vbp")} if sign > 0 else {"right_single": ("tails", "vbp")}
+            row = Row("p", 5.12, 1.0, [island("vdd", [("tails", "vbp", "vbp")] * 2, **single)], top=["vbp"],
+                      drains=["tails"])
             x0 = hole_x + 0.4 if sign > 0 else -hole_x - 0.4 - row.width
             row.draw(d, x0, y - space - row.above - row.w)
             y = row.y0 - ENDCAP
             tail_rows.append((sign, row))
-    arm_tap = well_bottom + 0.18
-    assert min(row.y0 for _, row in tail_rows) - ENDCAP - space > arm_tap + TAP_WIDTH
+
+    # Draw input pair at the foot of the tail column
+    # The tail rows reach lower than the pair, so the pair moves down with them and the folding
+    # trunks keep their length.
+    arm_tap = min(y_bc - 0.18 - 1.27 - 0.18 - ring_height, y - space - TAP_WIDTH)
+    ring_bottom = arm_tap
+    ring_top = ring_bottom + ring_height
+    well_top = ring_top + 0.18
+    hole_top = well_top + 1.27
+    y = below(row_i1, ring_top - TAP_WIDTH)
+    below(row_i2, y)
+    d.ring("n", -ring_x, ring_bottom, ring_x, ring_top)
+    well_bottom = ring_bottom - 0.18
+    d.box(NWELL, -well_x, well_bottom, well_x, well_top)
+    d.box(LVTN, row_i1.x0 - 0.3, row_i2.y0 - 0.3, row_i1.x1 + 0.3, row_i1.y1 + 0.3)
 
     # Draw supply well round the pair's well
     outer = gdstk.rectangle((-half - 0.18, well_bottom), (half + 0.18, 0.18))
@@ -129,7 +138,7 @@ def draw_ota():
     for name, row, nets, pitch, align, ends in [
             ("a1", row_a1, ["topp", "topn", "vdd"], None, "top", supply),
             ("a2", row_a2, ["vdd", "topp", "topn"], None, "top", supply),
-            ("b", row_b, ["topp", "topn", "outn", "vdd", "outp"], 1.0, "bottom", supply),
+            ("b", row_b, ["topp", "topn", "tails", "outn", "vdd", "outp", "tail"], 1.0, "bottom", supply),
             ("i1", row_i1, ["tail", "foldn", "foldp"], 1.0, "bottom", {"tail": (-ring_x, ring_x)}),
             ("i2", row_i2, ["tail", "foldp", "foldn"], 1.0, "bottom", {"tail": (-ring_x, ring_x)}),
             ("d", row_d, ["foldn", "outp", "vss", "outn", "foldp"], 1.0, "top",
@@ -138,16 +147,15 @@ def draw_ota():
             ("e2", row_e2, ["foldn", "foldp", "vss"], 1.0, "top", ground)]:
         straps[name] = row.straps(nets, pitch=pitch, align=align, ends=ends)
     for sign, row in tail_rows:
-        inner = sign * (x_tail - 0.25)
-        ends = {"vdd": (-half, None) if sign < 0 else (None, half), "tail": (None, inner) if sign < 0 else (inner, None)}
-        straps.setdefault("tail", []).append((sign, row.straps(["vdd", "tail"], ends=ends)))
+        ends = {"vdd": (-half, None) if sign < 0 else (None, half)}
+        straps.setdefault("tails", []).append((sign, row.straps(["vdd", "tails"], ends=ends)))
 
     # Join straps to the rings
     for name in ("a1", "a2", "b"):
         for sign in (-1, 1):
             _, y0, _, y1 = straps[name]["vdd"]
             d.via(1, sign * half, y0, sign * (half - TAP_WIDTH), y1)
-    for sign, found in straps["tail"]:
+    for sign, found in straps["tails"]:
         _, y0, _, y1 = found["vdd"]
         d.via(1, sign * half, y0, sign * (half - TAP_WIDTH), y1)
     for name in ("d", "e1", "e2"):
@@ -179,8 +187,8 @@ def draw_ota():
     run(-x_fold, [straps[k]["foldp"] for k in ("i1", "i2", "d", "e1", "e2")])
     run(x_fold, [straps[k]["foldn"] for k in ("i1", "i2", "d", "e1", "e2")])
     for sign in (-1, 1):
-        pieces = [straps["i1"]["tail"], straps["i2"]["tail"]] + [found["tail"] for s, found in straps["tail"] if s == sign]
-        run(sign * x_tail, pieces)
+        run(sign * x_tail, [straps["i1"]["tail"], straps["i2"]["tail"], straps["b"]["tail"]])
+        run(sign * x_tails, [straps["b"]["tails"]] + [found["tails"] for s, found in straps["tails"] if s == sign])
 
     # Run gate trunks
     def gates(x, net, side, rows, width=0.5):
@@ -245,38 +253,64 @@ def draw_cmfb():
     d.box(MET4, x_rb - 0.25, below - 0.25, x_rb + 1.2, below + 0.25)
     d.stack(x_rb, below, 3, 4, size=0.5)
 
-    # Switch columns, P side left, N side mirrored: x, width, strips, NMOS gate, PMOS gate
+    # Switch columns, P side left, N side mirrored: x, NMOS and PMOS finger widths, strips, NMOS gate, PMOS gate
     columns = [
-        (-9.4, 2.0, ["vocm", "rap"], "p1", "p1b"),
-        (-6.2, 2.0, ["rap", "outp"], "p2", "p2b"),
-        (-4.4, 2.0, ["vbn", "rbp"], "p1", "p1b"),
-        (-2.6, 2.0, ["rbp", "vcmfb"], "p2", "p2b"),
-        (-0.9, 2.0, ["vbn", "vcmfb"], "init", "initb"),
-        (0.9, 1.0, ["vcmfb", "vcmfb"], "initb", "init"),
-        (2.6, 2.0, ["vcmfb", "rbn"], "p2", "p2b"),
-        (4.4, 2.0, ["rbn", "vbn"], "p1", "p1b"),
-        (6.2, 2.0, ["outn", "ran"], "p2", "p2b"),
-        (9.4, 2.0, ["ran", "vocm"], "p1", "p1b"),
+        (-9.4, 2.0, 2.0, ["vocm", "rap"], "p1d", "p1db"),
+        (-6.3, 4.0, 6.0, ["outp", "rap", "outp"], "p2d", "p2db"),
+        (-4.4, 2.0, 2.0, ["vbn", "rbp"], "p1", "p1b"),
+        (-2.6, 2.0, 2.0, ["rbp", "vcmfb"], "p2", "p2b"),
+        (-0.9, 2.0, 2.0, ["vbn", "vcmfb"], "init", "initb"),
+        (0.9, 1.0, 1.0, ["vcmfb", "vcmfb"], "initb", "init"),
+        (2.6, 2.0, 2.0, ["vcmfb", "rbn"], "p2", "p2b"),
+        (4.4, 2.0, 2.0, ["rbn", "vbn"], "p1", "p1b"),
+        (6.3, 4.0, 6.0, ["outn", "ran", "outn"], "p2d", "p2db"),
+        (9.4, 2.0, 2.0, ["ran", "vocm"], "p1d", "p1db"),
     ]
     bus = 0.8
 
-    # Draw PMOS and NMOS switches, top down
+    # Gate buses of each side, from the row outwards
+    # The near buses serve the middle columns and stay clear of S3, so they run beside its longer
+    # fingers. The far buses cross the S3 and S1 columns, so they run beyond S3's gate bar.
+    pnear, pfar = ["init", "initb", "p2b", "p1b"], ["p2db", "p1db"]
+    nnear, nfar = ["p1", "p2", "init", "initb"], ["p2d", "p1d"]
+    pshort = max(pw for x, nw, pw, strips, ngate, pgate in columns if pgate in pnear)
+    nshort = max(nw for x, nw, pw, strips, ngate, pgate in columns if ngate in nnear)
+    plong = max(pw for x, nw, pw, strips, ngate, pgate in columns)
+    nlong = max(nw for x, nw, pw, strips, ngate, pgate in columns)
+
+    # Draw PMOS switches on one baseline, under the far buses
     y_tap = below - 0.6
-    pbus = [y_tap - TAP_WIDTH - 0.6 - bus * i for i in range(4)]
-    y_p1 = pbus[-1] - 0.2 - 0.3 - BAR[1]
+    buses = {}
+    for i, net in enumerate(reversed(pfar)):
+        buses[("top", net)] = y_tap - TAP_WIDTH - 0.6 - bus * i
+    y_p0 = min(buses[("top", net)] for net in pfar) - 0.2 - 0.5 - BAR[1] - plong
+    for i, net in enumerate(pnear):
+        buses[("top", net)] = y_p0 + pshort + BAR[1] + 0.5 + 0.2 + bus * i
+    assert max(buses[("top", net)] for net in pnear) + bus < min(buses[("top", net)] for net in pfar)
     nmos, pmos = {}, {}
-    for x, w, strips, ngate, pgate in columns:
-        row = Row("p", w, 0.35, [(strips, [pgate])], top=[pgate], lvt=True, bars=False)
-        pmos[x] = row.draw(d, x - row.width / 2, y_p1 - w)
-    y_p0 = min(row.y0 for row in pmos.values())
+    for x, nw, pw, strips, ngate, pgate in columns:
+        row = Row("p", pw, 0.35, [(strips, [pgate] * (len(strips) - 1))], top=[pgate], lvt=True)
+        pmos[x] = row.draw(d, x - row.width / 2, y_p0)
+    y_p1 = max(row.y1 for row in pmos.values())
+
+    # Draw NMOS switches from one top line, over the near and far buses
     tracks = [y_p0 - ENDCAP - 0.5 - bus * i for i in range(6)]
     y_n1 = tracks[-1] - 0.2 - 0.5
-    for x, w, strips, ngate, pgate in columns:
-        row = Row("n", w, 0.15, [(strips, [ngate])], top=[], lvt=True, bars=False)
-        nmos[x] = row.draw(d, x - row.width / 2, y_n1 - w)
+    for x, nw, pw, strips, ngate, pgate in columns:
+        row = Row("n", nw, 0.15, [(strips, [ngate] * (len(strips) - 1))], top=[], lvt=True)
+        nmos[x] = row.draw(d, x - row.width / 2, y_n1 - nw)
+
+        # Join the gate pads of a two-finger NMOS, which sit closer than the poly spacing
+        pads = row.pads[(ngate, "bottom")]
+        if len(pads) > 1:
+            d.box(POLY, pads[0] + row.l / 2 - 0.165, row.y0 - PAD, pads[-1] + row.l / 2 + 0.165, row.y0 - 0.2)
     y_n0 = min(row.y0 for row in nmos.values())
-    nbus = [y_n0 - BAR[1] - 0.5 - bus * i for i in range(4)]
-    y_ptap = nbus[-1] - 0.2 - 0.6
+    for i, net in enumerate(nnear):
+        buses[("bottom", net)] = y_n1 - nshort - BAR[1] - 0.5 - 0.2 - bus * i
+    far = min(y_n1 - nlong - BAR[1] - 0.5 - 0.2, min(buses[("bottom", net)] for net in nnear) - bus)
+    for i, net in enumerate(nfar):
+        buses[("bottom", net)] = far - bus * i
+    y_ptap = min(buses.values()) - 0.2 - 0.6
 
     # Cover both rows with the low-threshold implant
     left, right = min(pmos[x].x0 for x in pmos), max(pmos[x].x1 for x in pmos)
@@ -285,7 +319,7 @@ def draw_cmfb():
     d.box(LVTN, left - 0.3, y_n0 - 0.3, right + 0.3, y_n1 + 0.3)
 
     # Draw wells and taps, vdd in the middle and vocm under the outer PMOS
-    well_x = 7.1
+    well_x = 7.3
     d.box(NWELL, -well_x, y_p0 - 0.5, well_x, y_tap + 0.3)
     d.tap("n", -well_x + 0.3, y_tap - TAP_WIDTH, well_x - 0.3, y_tap)
     vocm_taps = []
@@ -296,14 +330,12 @@ def draw_cmfb():
         vocm_taps.append(sign * (outer - 0.35))
     d.tap("p", -13.0, y_ptap - TAP_WIDTH, 13.0, y_ptap)
 
-    # Draw gate buses, a stub from each pad
-    pnets = ["p1b", "p2b", "initb", "init"]
-    nnets = ["p1", "p2", "init", "initb"]
+    # Draw gate buses, a stub from each bar
     spans = {}
-    for x, w, strips, ngate, pgate in columns:
-        for row, net, buses, names, side in ((pmos[x], pgate, pbus, pnets, "top"), (nmos[x], ngate, nbus, nnets, "bottom")):
-            x0, y0, x1, y1 = row.bars[(net, side, row.pads[(net, side)][0])]
-            y = buses[names.index(net)]
+    for x, nw, pw, strips, ngate, pgate in columns:
+        for row, net, side in ((pmos[x], pgate, "top"), (nmos[x], ngate, "bottom")):
+            x0, y0, x1, y1 = row.bars[(net, side)]
+            y = buses[(side, net)]
             centre = (x0 + x1) / 2
             d.box(MET1, centre - 0.13, min(y0, y - 0.2), centre + 0.13, max(y1, y + 0.2))
             d.cuts(VIA1, 0.15, 0.17, centre - 0.075, y - 0.075, centre + 0.075, y + 0.075)
@@ -313,19 +345,19 @@ def draw_cmfb():
     for net, x in (("init", 1.6), ("initb", -1.6)):
         spans[("top", net)].append(x)
         spans[("bottom", net)].append(x)
-        yt, yb = pbus[pnets.index(net)], nbus[nnets.index(net)]
+        yt, yb = buses[("top", net)], buses[("bottom", net)]
         d.box(MET3, x - 0.25, yb - 0.25, x + 0.25, yt + 0.25)
         d.stack(x, yt, 2, 3)
         d.stack(x, yb, 2, 3)
     for (side, net), xs in spans.items():
-        y = pbus[pnets.index(net)] if side == "top" else nbus[nnets.index(net)]
+        y = buses[(side, net)]
         d.box(MET2, min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
 
     # Draw source and drain tracks between the rows
     track_of = {"vocm": 0, "rap": 1, "ran": 1, "outp": 2, "outn": 2, "rbp": 3, "rbn": 3, "vbn": 4, "vcmfb": 5}
     reach = {"outp": [-x_out], "outn": [x_out], "rap": [-x_r], "ran": [x_r], "rbp": [-x_rb], "rbn": [x_rb],
              "vcmfb": [0.0], "vocm": list(vocm_taps)}
-    for x, w, strips, ngate, pgate in columns:
+    for x, nw, pw, strips, ngate, pgate in columns:
         for k, net in enumerate(strips):
             xn, xp = nmos[x].strips[k][1], pmos[x].strips[k][1]
             x0, x1 = min(xn, xp) - 0.13, max(xn, xp) + 0.13
@@ -357,10 +389,9 @@ def draw_cmfb():
         d.label(MET2, net, 0, y)
     d.label(MET2, "outp", -x_out, tracks[2])
     d.label(MET2, "outn", x_out, tracks[2])
-    for net, y in zip(nnets, nbus):
-        d.label(MET2, net, min(spans[("bottom", net)]), y)
-    for net, y in zip(pnets[:2], pbus[:2]):
-        d.label(MET2, net, min(spans[("top", net)]), y)
+    for side, nets in (("bottom", nnear + nfar), ("top", ["p1b", "p2b"] + pfar)):
+        for net in nets:
+            d.label(MET2, net, min(spans[(side, net)]), buses[(side, net)])
     return d.cell
 
 

@@ -14,12 +14,16 @@ NOR = (3.36, 0.84)                # each PMOS of the series pair, each NMOS
 # Gates in signal-flow order: output, inputs (the vdd side of the PMOS pair first), sizes of spice/phases.spice
 GATES = [
     ("rstn", ["rst"], INVERTER),
-    ("p1nor", ["rstn", "p2"], NOR),
+    ("p1nor", ["rstn", "p2d"], NOR),
     ("p1b", ["p1nor"], INVERTER),
     ("p1", ["p1b"], INVERTER),
-    ("p2nor", ["rst", "p1"], NOR),
+    ("p1db", ["p1"], INVERTER),
+    ("p1d", ["p1db"], INVERTER),
+    ("p2nor", ["rst", "p1d"], NOR),
     ("p2b", ["p2nor"], INVERTER),
     ("p2", ["p2b"], INVERTER),
+    ("p2db", ["p2"], (2, 1, 1, 1)),
+    ("p2d", ["p2db"], (2, 1, 1, 1)),
     ("rsti", ["rstn"], INVERTER),
     ("rstib", ["rsti"], INVERTER),
     ("rsonor", ["rst", "rsti"], NOR),
@@ -46,8 +50,8 @@ GATES = [
     ("inits", ["initsb"], INVERTER),
 ]
 INPUTS = ["rst", "integ", "strobe", "init"]
-OUTPUTS = ["rsti", "rstib", "rsto", "rstob", "p1", "p1b", "p2", "p2b", "clkc", "inits", "initsb", "integw",
-           "zero", "zerob", "load", "loadb", "sense", "senseb"]
+OUTPUTS = ["rsti", "rstib", "rsto", "rstob", "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "clkc",
+           "inits", "initsb", "integw", "zero", "zerob", "load", "loadb", "sense", "senseb"]
 
 L = 0.15
 GAP = 0.4         # between gate columns

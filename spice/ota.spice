@@ -2,8 +2,12 @@
 
 .subckt ota vdd vss inp inn outp outn vcmfb vbp vbpc vbnc vbn
 
-* Tail
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=245.76 L=1 nf=48 ad=36.9 as=36.9 pd=295 ps=295 $ 48 bias units, because the tail sits at 0.8 V of Vsd against the unit's 0.26 V and runs 4% high
+* Tail and its cascode
+* The column's common-mode charge lowers the inputs by about 0.2 V in integration. Without the
+* cascode the tail then ran 5.5 uA high and pulled vbp down through its Cgd, which lifted the
+* output common mode at the strobe by about 2 mV.
+XMT tails vbp vdd vdd sky130_fd_pr__pfet_01v8 W=256 L=1 nf=50 ad=38.6 as=38.6 pd=307 ps=307 $ 50 bias units, at the units' own Vsd behind XMTC
+XMTC tail vbpc tails vdd sky130_fd_pr__pfet_01v8 W=228 L=0.5 nf=16 ad=33 as=33 pd=270 ps=270 $ width of two output cascodes for twice their current, 0.18 V over vdsat at ss_cold with the inputs at 0.4 V
 
 * Input pair, body on the tail so that the threshold does not rise with the source
 XMP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.9 as=13.9 pd=115 ps=115 $ half the tail, about 235 uA, at gm/ID near 7.5 at ss_hot (2.8 uA/um), 1.83 mS in an operating point

@@ -1,6 +1,6 @@
 * Switch phase drivers
 
-.subckt phases vdd vss rst integ strobe init rsti rstib rsto rstob p1 p1b p2 p2b clkc inits initsb integw zero zerob load loadb sense senseb
+.subckt phases vdd vss rst integ strobe init rsti rstib rsto rstob p1 p1b p1d p1db p2 p2b p2d p2db clkc inits initsb integw zero zerob load loadb sense senseb
 
 * Input-plate release
 XM1N rstn rst vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit inverter for the light internal loads
@@ -24,21 +24,33 @@ XM7P rsto rstob vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=1.74 as=1.74 
 
 * Non-overlapping CMFB phases
 XM8NA p1nor rstn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM8NB p1nor p2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM8NB p1nor p2d vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM8PA p1s rstn vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
-XM8PB p1nor p2 p1s vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM8PB p1nor p2d p1s vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
 XM9N p1b p1nor vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM9P p1b p1nor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XM10N p1 p1b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM10P p1 p1b vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XM11NA p2nor rst vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM11NB p2nor p1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM11NB p2nor p1d vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM11PA p2s rst vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
-XM11PB p2nor p1 p2s vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
+XM11PB p2nor p1d p2s vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.97 as=0.97 pd=7.4 ps=7.4
 XM12N p2b p2nor vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM12P p2b p2nor vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XM13N p2 p2b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM13P p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* Late copies for the CMFB's outer-plate switches
+* The outer plates are released two gate delays after the inner plates, and each phase starts
+* only after the other's late copy has fallen, so no two switches on a plate are on together.
+XM32N p1db p1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ four 2 um switch gates, as p1
+XM32P p1db p1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM33N p1d p1db vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM33P p1d p1db vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XM34N p2db p2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XM34P
+XM34P p2db p2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 um of PMOS switch gate, about 70 fF
+XM35N p2d p2db vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 um of NMOS switch gate and the p1 gates
+XM35P p2d p2db vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XM35N
 
 * Comparator clock
 XM14N strobeb strobe vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the wide clkc stage

@@ -91,3 +91,7 @@ The comparator's outer plates move from the threshold pins to the outputs 0.4 ns
 - Bias: nsdm.1 (0.38 um) failed between XMC3 and the halves of XMC2 with a 0.6 um row gap, which is now 0.7 um. The iref landing was a 0.4 um via stack under the 0.24 um2 metal 3 minimum area, and it now has a 0.6 by 0.5 um pad.
 - Integrator: a four-finger NMOS at L = 0.15 with every gate pad on one side broke poly.2, so alternate fingers are contacted above and below. A tap strip drawn in another Drawing than the ring it touched put cuts on top of cuts, because the duplicate check works within one Drawing, so the strip now butts the ring with an li patch across the seam. The dummy MIM units of the side columns had no short of their own and LVS saw four capacitor classes, so each now has a metal 4 stub and via 3 to its bottom plate.
 - Phases: each gate column drawn with its own implant and npc boxes left 0.15 to 0.2 um gaps that broke npc.2, nsdm.1 and psdm.1, so one box of each now covers the whole row.
+
+## Cause of the common-mode gap with column current
+
+The gap that grew with the column's cells was isolated on the schematic at tt with lone frames after empty ones, each experiment changing one thing. Two causes of about 2 mV each were found. The column's common-mode charge lowers the OTA's inputs by about 0.2 V during integration, which raised the tail current by 5.5 uA through its output resistance and pulled vbp down through the tail's Cgd, so the top sources ran high too (2.1 mV at every corner; holding the input common mode with a bench source, or an ideal tail, removed it). And C2's output-side p2 switches (S3) carry C2's part of the ramp current, but the one passing 1.15 V measured 4.4 kohm against 0.78 kohm for the one at 0.65 V, so C2's outer plates lagged their outputs unequally and the CMFB read the common mode low (2.5 mV at tt, 3.3 mV at ss_cold for a 0.58 V output; an ideal CMFB removed it). The current through Cf, the sinks' output resistance and the comparator's kickback each gave 0.1 mV or less of the growth, and putting three quarters of the sinks on vcmfb gave nothing. The tail now has a cascode on vbpc (XMTC) and 50 bias units, S3 is 8 um NMOS and 12 um PMOS, and the outer-plate switches S1 and S3 open on late copies of p1 and p2 (p1d, p2d), after the inner-plate switches. Widening S3 alone had made the frame after a full-scale one fall by 4.8 mV, because S3's channel charge reached vcmfb while S4 was still closed, which the late phases prevent. On the schematic the neuron bench's worst strobe gap went from 8.7, 10.2 and 8.4 mV to 1.9, 3.4 and 2.0 mV at tt, ss_cold and ff_hot, with the unity-gain frequency 8 to 13% lower, because C2 now loads the outputs fully.
