@@ -28,13 +28,17 @@ Vp1 p1 0 0
 Vp1b p1b 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
+Vp1d p1d 0 0
+Vp1db p1db 0 {vdd}
+Vp2d p2d 0 {vdd}
+Vp2db p2db 0 0
 Vinit inits 0 0
 Vinitb initsb 0 {vdd}
 Vclk clkc 0 0
 * Integrator and its loads, word lines and packets off
 Xbias vdd 0 iref vbp vbpc vbnc vbn bias
 Xota vdd 0 coln colp outp outn vcmfb vbp vbpc vbnc vbn ota
-Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p1 p1b p2 p2b p2 p2b inits initsb cmfb
+Xcmfb vdd 0 outp outn vocm vbn vcmfb p1 p1b p1d p1db p2 p2b p2d p2db inits initsb cmfb
 Xint colp coln outp outn vcmi vocm rsti rstib rsto rstob vdd 0 integrator
 Xcolumn colp coln 0 vddc 0 vcell vpacket 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 column
 

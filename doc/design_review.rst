@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete failing cases through it. The table keeps each finding with its severity, the fix that was built, and the bench that covers it. Findings P1 to P10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, and P11 to P15 from the review of the plan's layout, model, logic and flow and of the built neuron's firing across full scale. Each bench named here is a ``[[bench]]`` of ``signoff/hutin.toml``.
+The plan was reviewed before design work by working concrete failing cases through it. The table keeps each finding with its severity, the fix that was built, and the bench that covers it. Findings P1 to P10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, P11 to P15 from the review of the plan's layout, model, logic and flow and of the built neuron's firing across full scale, and P16 to P20 from the review of the whole neuron drawn, the threshold drive, the CI budget and the bank. Each bench named here is a ``[[bench]]`` of ``signoff/hutin.toml`` unless the row names ``signoff/core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -30,12 +30,12 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P4
      - The threshold-error budget omits the sinks' and top sources' offsets and the gm Ron term of the output-plate switches.
      - serious
-     - The OTA term is budgeted as sigma_OTA (1/beta + gm Ron). Sinks are 50 um2 on vbn plus 50 um2 on vcmfb and top sources 128 um2, the input pair 48 um2 each. The comparator pairs are 18 um2 each, against the kit's 5.46 mV um for nfet_01v8_lvt.
+     - The OTA term is budgeted as sigma_OTA (1/beta + gm Ron). Sinks are 50 um2 on vbn plus 50 um2 on vcmfb and top sources 128 um2, the input pair 48 um2 each. The comparator's preamplifier pair and loads are 16 um2 each and its StrongARM pair 8 um2, against the kit's 5.46 mV um for nfet_01v8_lvt, and the sampling capacitors pass 0.81 of the output to them.
      - ``mismatch`` prints per sample the OTA offset, the output at the strobe with no charge, the comparator offset and threshold_error_mv.
    * - P5
      - A gap between the output and threshold common modes moves the two-pair comparator's flip by vth delta/Vov.
      - serious
-     - The comparator pairs are nfet_01v8_lvt. vbn comes from a replica of the OTA's sink and cascode branch, fed through the same vbp and vbpc devices as a top source, so that the static gap is ratio-limited (2.5 mV or less at every corner in the loop bench). Half the sinks sit on vcmfb and C1 and C2 are 240 fF each.
+     - The comparator now subtracts the threshold on its sampling capacitors and always decides near zero, so a common-mode gap moves its flip only through mismatch (the model bench's comparator coefficient fell from -2.6 to about 0.01 /V). vbn comes from a replica of the OTA's sink and cascode branch, fed through the same vbp and vbpc devices as a top source. Half the sinks sit on vcmfb and C1 and C2 are 240 fF each. The gap's growth with the column's current was traced to the tail and to the CMFB's output-side switches and mended (doc/failures.md).
      - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1). ``make review`` runs ``flip_cm``, the flip search at +0.3 V at tt with the threshold common mode moved by -5, 0 and +5 mV. On commit c76b3bd it gave -6.17, -2.82 and +0.67 mV, so the flip moves by 0.68 mV for each mV of gap. The case of plus and minus 0.57 V at ss_cold was run on the comparator alone with scripts/comparator_flip.py, not in the flip bench.
    * - P6
      - vcmfb has no DC path and no defined start.
@@ -55,7 +55,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P9
      - The CPU budget of the benches does not close.
      - moderate
-     - ``mismatch`` runs the blocks without the sequencer, one frame a trial, and ``flip`` runs the whole neuron one frame a trial at tt only.
+     - ``mismatch`` and ``flip`` run the analog blocks without the sequencer, whose gates play no part in the flip, with the phases block driven by bench sources with real edges, and place each trial by a secant step on the measured output. ``flip`` runs at tt only.
      - The README lists each bench's CPU time at tt.
    * - P10
      - The word lines can turn on before the input plates are released.
@@ -70,8 +70,8 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - S2
      - Settling, unity-gain frequency and loop phase margin bind on the extracted layout, but their only rows judge schematics.
      - serious
-     - The OTA and the CMFB are drawn by layout/ota_cmfb.py. signoff/ota_cmfb.toml holds their DRC, LVS, extraction and the settling row on the extracted cells at every corner, and signoff/hutin.toml gives both cells their layout, so every bench simulates their extracted netlists.
-     - ``signoff run signoff/ota_cmfb.toml`` and ``signoff run signoff/hutin.toml`` in CI.
+     - All six analog cells are drawn, one script each under layout/. signoff/core.toml holds their DRC, LVS, extraction and the settling row on the extracted cells at every corner, and signoff/hutin.toml gives every cell its layout, so every bench simulates their extracted netlists.
+     - ``signoff run signoff/core.toml`` and ``signoff run signoff/hutin.toml`` in CI.
    * - S3
      - The bias block and the port table give opposite directions for iref.
      - moderate
@@ -85,13 +85,13 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P12
      - cmloop sets its operating point without the CMFB, so it cannot catch a slip in the CMFB's wiring.
      - serious
-     - The CMFB fault, vocm and vbn exchanged on the p1 refresh switches, is aimed at output_cm_error_mv, whose neuron bench runs the real switched CMFB.
+     - The CMFB fault, vocm and vbn exchanged on the p1 refresh switches in the schematic and the layout script alike, is aimed at output_cm_error_mv, whose neuron bench runs the real switched CMFB.
      - The ``[[fault]]`` cmfb_refresh_swapped in signoff/hutin.toml.
    * - P13
      - One missing contact among the thirty of a drain strip of the input pair is invisible to LVS.
      - moderate
      - The layout fault leaves out the whole contact column of one drain strip that two fingers of XMP1 share, so netgen sees XMP1 short of fingers and an extra net.
-     - The ``[[fault]]`` on lvs in signoff/ota_cmfb.toml, with build = "make layout".
+     - The ``[[fault]]`` on lvs in signoff/core.toml, with build = "make layout". The patch now targets layout/drawing.py, which holds the transistor rows that every layout script shares.
    * - P14
      - The cmp input to the fire register fails single-cycle timing at the slow corner.
      - moderate

@@ -26,19 +26,20 @@ set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 # Comparator decision
 # cmp leaves the SR latch a fixed delay after the falling clock edge that opens
 # the strobe, so its input delay counts from that edge. The delays come from the
-# cmp_delay bench: -max is the slower sign at 1 mV (ss_hot, 1.897 ns), -min the
-# fastest decision, 0.6 V at ff_hot (0.924 ns), and the transitions are cmp's
-# 10 to 90% edges (ss_cold and ff_hot). The bench runs from the sequencer's clock
+# cmp_delay bench with the comparator and the phases block extracted: -max is
+# the slower sign at 1 mV (ss_cold, 2.749 ns), -min the fastest decision, 0.6 V
+# at ff_hot (1.027 ns), and the transitions are cmp's 10 to 90% edges (ss_cold
+# and ff_hot). The bench runs from the sequencer's clock
 # pin on the gate netlist with the flow's port buffer on strobe. That netlist has
 # no clock tree, so counting the delay from the mean clock arrival at the
 # registers adds the tree's insertion delay.
-set_input_delay {*}$outside -clock_fall -max 1.90 [get_ports cmp]
-set_input_delay {*}$outside -clock_fall -min 0.92 [get_ports cmp]
-set_input_transition -max 0.161 [get_ports cmp]
-set_input_transition -min 0.068 [get_ports cmp]
+set_input_delay {*}$outside -clock_fall -max 2.75 [get_ports cmp]
+set_input_delay {*}$outside -clock_fall -min 1.02 [get_ports cmp]
+set_input_transition -max 0.264 [get_ports cmp]
+set_input_transition -min 0.102 [get_ports cmp]
 
 # Two-cycle path from cmp to fire, the only register that cmp reaches
-# cmp leaves the comparator's SR latch 1.2 to 1.9 ns after the falling edge that
+# cmp leaves the comparator's SR latch 1.0 to 2.8 ns after the falling edge that
 # opens the strobe, before the tree's insertion delay. fire takes it only at the
 # rising edge that ends tick 0, 7.5 ns after that falling edge, because its
 # enable is low at the rising edge that ends tick 7. A single-cycle check
