@@ -49,16 +49,20 @@ Cq q 0 5f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(colp) v(coln) i(vsp) i(vsn)
+save v(outp) v(outn) v(colp) v(coln) v(vdd) v(clkc) i(vsp) i(vsn)
 tran 20p 160n 0 50p
 
-* Read each frame's outputs just before the comparator clock rises
+* Read each frame's outputs 0.2 ns before its own comparator clock rises, as the
+* model bench reads the transistor neuron
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
 let frame = 1
 while frame <= 4
   let t_start = 40n * (frame - 1)
   let t_from = t_start + 9n
   let t_to = t_start + 37n
-  let t_strobe = t_start + 37.4n
+  meas tran t_clkc when v(clkc)=$&half rise=$&frame
+  let t_strobe = t_clkc - 0.2n
   meas tran qp integ i(vsp) from=$&t_from to=$&t_to
   meas tran qn integ i(vsn) from=$&t_from to=$&t_to
   meas tran vop find v(outp) at=$&t_strobe

@@ -3,21 +3,21 @@
 `timescale 1ns/1ps
 
 module hutin_core #(
-    // Defaults are the typical corner's, from the model bench on the extracted OTA and CMFB
+    // Defaults are the typical corner's, from the model bench with every analog cell extracted
 
     // Integrator, from its packet frames
-    parameter real CF         = 1.21324e-12,   // F, one for both sides, their packets averaged
-    parameter real VOS        = -16.3e-6,      // V, differential output at the strobe with no charge
-    parameter real VOCM_ERROR = 5.722e-3,      // V, output common mode at the strobe less vocm
+    parameter real CF         = 1.2834e-12,    // F, one for both sides, their packets averaged
+    parameter real VOS        = -22.4e-6,      // V, differential output at the strobe with no charge
+    parameter real VOCM_ERROR = 0.406e-3,      // V, output common mode at the strobe less vocm
 
     // Loop
-    parameter real A0         = 649.0,         // OTA gain at 10 kHz with the integrator load
-    parameter real BETA       = 0.6035,        // feedback factor
-    parameter real TAU        = 1.0494e-9,     // s, closed-loop time constant, 1/(2 pi f_c)
+    parameter real A0         = 637.5,         // OTA gain at 10 kHz with the integrator load
+    parameter real BETA       = 0.6021,        // feedback factor
+    parameter real TAU        = 1.211e-9,      // s, closed-loop time constant, 1/(2 pi f_c)
 
     // Comparator alone
-    parameter real CMP_OFFSET = 4.9e-6,        // V, flip of vout - vth at a zero threshold
-    parameter real CMP_CM     = -2.5998,       // 1/V, flip shift per vth times the common-mode gap
+    parameter real CMP_OFFSET = 0.410e-3,      // V, flip of vout - vth at a zero threshold
+    parameter real CMP_CM     = 0.0078,        // 1/V, flip shift per vth times the common-mode gap
 
     // Integration step of the model
     parameter real STEP_NS    = 0.01

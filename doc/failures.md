@@ -84,7 +84,7 @@ With the integrator drawn and extracted, the neuron bench at tt counted two wron
 
 ## Comparator's capacitors joining the outputs before the strobe
 
-The comparator's outer plates move from the threshold pins to the outputs 0.4 ns after integ falls, 2 ns before the strobe, and the charge that they draw, (1 - a) Cs times the output's distance from the threshold on each side, has not fully settled when the output is read at 37.4 ns. At the flip the distance is only the common-mode gap on both sides, so the firing point does not move, but far from the threshold the output reads up to 1.6% of its value short. The model bench, which reads eight frames against a zero threshold, went from 1.25% to 1.61% of full scale at tt. Moving the plates earlier needs a phase that the sequencer does not have (tick 6), and the plates cannot meet the threshold for less than the reset phase without a 5 kohm driver's error, so it was left as it is.
+The comparator's outer plates move from the threshold pins to the outputs 0.4 ns after integ falls, 2 ns before the strobe, and the charge that they draw, (1 - a) Cs times the output's distance from the threshold on each side, has not fully settled when the output is read at 37.4 ns. At the flip the distance is only the common-mode gap on both sides, so the firing point does not move, but far from the threshold the output reads up to 1.6% of its value short. The model bench, which reads eight frames against a zero threshold, went from 1.25% to 1.61% of full scale at tt, and to 2.24% once the CMFB mend below had slowed the loop (tau 1.21 ns), over the 2% row. Its transistor neuron read the outputs at 37.4 ns into each frame, 0.7 ns before the sequencer's strobe, while its packet frames, driven by bench sources, were read 0.2 ns before theirs, so the residual of the charge sharing differed between the two and the model's Cf could not carry it. Both now read each frame's outputs 0.2 ns before that frame's own comparator clock rises, where the comparator decides, and the agreement is 0.84% at tt. Moving the plates earlier needs a phase that the sequencer does not have (tick 6), and the plates cannot meet the threshold for less than the reset phase without a 5 kohm driver's error, so the charge sharing itself was left as it is.
 
 ## Layout rules met while drawing the rest of the neuron
 
