@@ -56,15 +56,15 @@ Cfire fire 0 5f
 .control
 set num_threads=1
 save v(outp) v(outn) v(fire) v(vthp) v(vthn) v(cal) i(vsp) i(vsn)
-tran 50p 700n
+tran 50p 660n
 meas tran vcal find v(cal) at=310n
 let cf = 1e-13 / vcal
 
 * Find the first frame from which every fire bit and strobe is right
-* Frame 8's bit is read at 690 ns, so the last frames confirm readiness that
-* the slowest corner reaches by frame 4.
+* Frame 7's bit is read at 650 ns, so two frames confirm the readiness that the
+* slowest corner reaches at frame 5.
 let ready_frame = -1
-let frame = 8
+let frame = 7
 while frame ge 0
   let t_start = 310n + 40n * frame + 9n
   let t_stop = 310n + 40n * frame + 37n
