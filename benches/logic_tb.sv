@@ -56,7 +56,9 @@ module logic_tb;
         .fire   (fire)
     );
 
-    hutin_core core (
+    // Run the model at the bench's own Cf, so that each frame's expected bit
+    // comes from the same integrator as the model's decision
+    hutin_core #(.CF(FEEDBACK)) core (
         .rst    (rst),
         .strobe (strobe),
         .icolp  (icolp),
