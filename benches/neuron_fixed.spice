@@ -10,7 +10,7 @@ set num_threads=1
 
 * Wiring across Cf in the extracted integrator, which the copy lacks
 let cf_wiring = @CF_WIRING@
-save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) i(vsp) i(vsn) i(vdd) v(xdut.rsti) v(xdut.clkc)
+save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) i(v.xcolumn.vcellp) i(v.xcolumn.vcelln) i(vdd) v(xdut.rsti) v(xdut.clkc)
 
 * Steps of at most 100 ps gave every frame's output within 0.03 mV of 50 ps
 * steps at tt (both run on commit 3a75b0a), in 15% less time.
@@ -27,8 +27,8 @@ while frame <= 12
   let t_stop = 60n + 40n * frame + 37n
   let t_strobe = 60n + 40n * frame + 37.4n
   let t_read = 60n + 40n * (frame + 1) + 20n
-  meas tran qp integ i(vsp) from=$&t_start to=$&t_stop
-  meas tran qn integ i(vsn) from=$&t_start to=$&t_stop
+  meas tran qp integ i(v.xcolumn.vcellp) from=$&t_start to=$&t_stop
+  meas tran qn integ i(v.xcolumn.vcelln) from=$&t_start to=$&t_stop
   meas tran vop find v(outp) at=$&t_strobe
   meas tran von find v(outn) at=$&t_strobe
   meas tran bit find v(fire) at=$&t_read

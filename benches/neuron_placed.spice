@@ -12,7 +12,7 @@ set num_threads=1
 
 * Wiring across Cf in the extracted integrator, which the copy lacks
 let cf_wiring = @CF_WIRING@
-save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) v(placed) i(vsp) i(vsn)
+save v(vthp) v(vthn) v(outp) v(outn) v(fire) v(integ) v(cal) v(placed) i(v.xcolumn.vcellp) i(v.xcolumn.vcelln)
 
 * Measure the placed frames' outputs in a first pass
 tran 20p 498n 0 100p
@@ -23,8 +23,8 @@ let frame = 1
 while frame <= 10
   let t_start = 60n + 40n * frame + 9n
   let t_stop = 60n + 40n * frame + 37n
-  meas tran qp integ i(vsp) from=$&t_start to=$&t_stop
-  meas tran qn integ i(vsn) from=$&t_start to=$&t_stop
+  meas tran qp integ i(v.xcolumn.vcellp) from=$&t_start to=$&t_stop
+  meas tran qn integ i(v.xcolumn.vcelln) from=$&t_start to=$&t_stop
   let first[frame] = (qp - qn) / cf_first
   let value = first[frame]
   echo "first pass frame $&frame: charge output $&value V"
@@ -66,8 +66,8 @@ while frame <= 10
   let t_stop = 60n + 40n * frame + 37n
   let t_strobe = 60n + 40n * frame + 37.4n
   let t_read = 60n + 40n * (frame + 1) + 20n
-  meas tran qp integ i(vsp) from=$&t_start to=$&t_stop
-  meas tran qn integ i(vsn) from=$&t_start to=$&t_stop
+  meas tran qp integ i(v.xcolumn.vcellp) from=$&t_start to=$&t_stop
+  meas tran qn integ i(v.xcolumn.vcelln) from=$&t_start to=$&t_stop
   meas tran vop find v(outp) at=$&t_strobe
   meas tran von find v(outn) at=$&t_strobe
   meas tran bit find v(fire) at=$&t_read

@@ -56,15 +56,15 @@ Cfire fire 0 5f
 .control
 set num_threads=1
 save v(outp) v(outn) v(fire) v(vthp) v(vthn) v(cal) i(vsp) i(vsn)
-tran 50p 660n
+tran 50p 700n
 meas tran vcal find v(cal) at=310n
 let cf = 1e-13 / vcal
 
 * Find the first frame from which every fire bit and strobe is right
-* Frame 7's bit is read at 650 ns, so two frames confirm the readiness that the
-* slowest corner reaches at frame 5.
+* Frame 8's bit is read at 690 ns, so two frames confirm the readiness that the
+* slowest corner reaches at frame 6.
 let ready_frame = -1
-let frame = 7
+let frame = 8
 while frame ge 0
   let t_start = 310n + 40n * frame + 9n
   let t_stop = 310n + 40n * frame + 37n
