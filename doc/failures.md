@@ -98,4 +98,4 @@ The gap that grew with the column's cells was isolated on the schematic at tt wi
 
 ## Placed frames moved between the neuron bench's passes
 
-In the CI run of commit b8d3c5e the neuron bench counted ten wrong fire bits at ss_cold and at ss_hot, although every fire bit was right: all ten placed frames landed 1.7 to 2.0 mV from the 25 mV at which their first pass had placed them. The bench read each frame's charge at the near end of the column lines from 9 to 37 ns, and the comparator's capacitors join the outputs at about 35.9 ns in the neuron. The disturbance that they cause depends on the output's distance from the threshold, which differs between the two passes, and it moves the virtual grounds, so the 0.5 pF column wire traded a different charge through the near-end probes in each pass. The column bench now has a probe at the cells' end of each line (Vcellp and Vcelln), and the neuron bench counts the cells' own charge, which the threshold cannot reach. The placed frames then landed within 0.5 mV of their places at ss_cold.
+In the CI run of commit 4bf3e3a the neuron bench counted ten wrong fire bits at ss_cold and at ss_hot, although every fire bit was right: all ten placed frames landed 1.7 to 2.0 mV from the 25 mV at which their first pass had placed them. The bench read each frame's charge at the near end of the column lines from 9 to 37 ns, and the comparator's capacitors join the outputs at about 35.9 ns in the neuron. The disturbance that they cause depends on the output's distance from the threshold, which differs between the two passes, and it moves the virtual grounds, so the 0.5 pF column wire traded a different charge through the near-end probes in each pass. The column bench now has a probe at the cells' end of each line (Vcellp and Vcelln), and the neuron bench counts the cells' own charge, which the threshold cannot reach. The placed frames then landed within 0.5 mV of their places at ss_cold.
