@@ -6,14 +6,13 @@ import concurrent.futures
 import os
 import pathlib
 import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from hutin import flip, neuron  # noqa: E402
+from hutin import flip, neuron, session  # noqa: E402
 from hutin.measure import MeasureError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "flip_trial.spice"
@@ -72,45 +71,42 @@ def widths(step):
 
 
 class Trials:
-    """Runs the trial decks of one search in its own folder."""
+    """Runs the trials of one search in one ngspice session, in its own folder."""
 
     def __init__(self, folder, threshold, shift, drive, includes, cf_wiring):
         self.folder = folder
-        self.cf_wiring = cf_wiring
-        self.threshold = threshold
-        self.shift = shift
-        self.drive = drive
-        self.includes = includes
         self.count = 0
+        text = TEMPLATE.read_text().replace("@CF_WIRING@", f"{cf_wiring:.6e}")
+        deck, self.setup, self.trial = session.split_control(text)
+        title, body = deck.split("\n", 1)
+
+        # Write the circuit, with the search's threshold and a first packet
+        lines = [f"{title}, threshold {threshold:+.2f} V"]
+        lines += [f".include {path}" for path in includes]
+        lines.append(
+            f".param vth={threshold:.6g} cm_shift={shift:.6g} rth={drive:.6g} "
+            f"width_p={BASE_WIDTH:.9e} width_n={BASE_WIDTH:.9e}"
+        )
+        (folder / "search.spice").write_text("\n".join(lines) + "\n" + body)
+        self.session = session.Session(folder / "search.spice", folder, folder / "search.log")
+        self.session.run(self.setup)
 
     def __call__(self, step):
-        name = f"trial_{self.count:02d}"
+        name = f"trial {self.count}"
         self.count += 1
         width_p, width_n = widths(step)
-        title, body = TEMPLATE.read_text().replace("@CF_WIRING@", f"{self.cf_wiring:.6e}").split("\n", 1)
-
-        # Write the deck
-        lines = [f"{title}, threshold {self.threshold:+.2f} V, {name}"]
-        lines += [f".include {path}" for path in self.includes]
-        lines.append(
-            f".param vth={self.threshold:.6g} cm_shift={self.shift:.6g} rth={self.drive:.6g} "
-            f"width_p={width_p:.9e} width_n={width_n:.9e}"
-        )
-        (self.folder / f"{name}.spice").write_text("\n".join(lines) + "\n" + body)
-
-        # Run it on one thread
-        log = self.folder / f"{name}.log"
-        with log.open("w") as output:
-            completed = subprocess.run(
-                ["ngspice", "-b", f"{name}.spice"], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT
-            )
-        text = log.read_text(errors="replace")
-        if completed.returncode != 0:
-            raise MeasureError(f"ngspice exited with {completed.returncode} on {name}, see {log}")
+        commands = [f"alterparam width_p = {width_p:.9e}", f"alterparam width_n = {width_n:.9e}", "reset",
+                    *self.trial, "destroy all"]
         try:
-            return flip.parse_trial(text)
+            return flip.parse_trial(self.session.run(commands))
         except MeasureError as error:
-            raise MeasureError(f"{name}: {error}, see {log}") from None
+            raise MeasureError(f"{name}: {error}, see {self.folder / 'search.log'}") from None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        return self.session.__exit__(kind, value, traceback)
 
 
 def search_case(case):
@@ -123,9 +119,9 @@ def search_case(case):
 
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        trials = Trials(folder, threshold, shift, drive, includes, cf_wiring)
-        result = flip.search(threshold, trials, gain_step(threshold), HALF_WIDTH, LARGEST_BRACKET, MOST_TRIALS,
-                             report)
+        with Trials(folder, threshold, shift, drive, includes, cf_wiring) as trials:
+            result = flip.search(threshold, trials, gain_step(threshold), HALF_WIDTH, LARGEST_BRACKET, MOST_TRIALS,
+                                 report)
     except (MeasureError, OSError) as error:
         report(f"failed: {error}")
         return case, None, str(error)

@@ -4,14 +4,13 @@
 import os
 import pathlib
 import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from hutin import flip  # noqa: E402
+from hutin import flip, session  # noqa: E402
 from hutin.measure import MeasureError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "mismatch_trial.spice"
@@ -25,9 +24,11 @@ THRESHOLD = 0.57
 # Packet width of the gain trial, about 0.57 V of output at tt
 FIRST_WIDTH = 3.5e-9
 
-# Search as in the flip bench
-HALF_WIDTH = 0.3e-3
-LARGEST_BRACKET = 1e-3
+# Search as in the flip bench, to a 2 mV bracket
+# The sample's error is the middle of its bracket, so the bracket adds 0.58 mV
+# in quadrature to a spread near 6 mV, 0.03 mV.
+HALF_WIDTH = 0.6e-3
+LARGEST_BRACKET = 2e-3
 MOST_TRIALS = 16
 
 
@@ -36,43 +37,44 @@ def report(text):
 
 
 class Trials:
-    """Runs one sample's trial decks, one ngspice process each, in the run folder."""
+    """Runs one sample's trials in one ngspice session, in the run folder."""
 
     def __init__(self, folder, includes):
         self.folder = folder
-        self.includes = includes
         self.count = 0
         self.done = []
+        deck, setup, self.trial = session.split_control(TEMPLATE.read_text())
+        title, body = deck.split("\n", 1)
+
+        # Write the circuit, with the threshold and a first packet
+        lines = [title]
+        lines += [f".include {path}" for path in includes]
+        lines.append(f".param vth={THRESHOLD:.6g} width_p={FIRST_WIDTH:.9e} packet=1")
+        (folder / "sample.spice").write_text("\n".join(lines) + "\n" + body)
+        self.session = session.Session(folder / "sample.spice", folder, folder / "sample.log")
+        self.session.run(setup)
 
     def __call__(self, width, packet=1):
-        name = f"trial_{self.count:02d}"
+        name = f"trial {self.count}"
         self.count += 1
-        title, body = TEMPLATE.read_text().split("\n", 1)
-
-        # Write the deck
-        lines = [f"{title}, {name}"]
-        lines += [f".include {path}" for path in self.includes]
-        lines.append(f".param vth={THRESHOLD:.6g} width_p={width:.9e} packet={packet}")
-        (self.folder / f"{name}.spice").write_text("\n".join(lines) + "\n" + body)
-
-        # Run it on one thread
-        log = self.folder / f"{name}.log"
-        with log.open("w") as output:
-            completed = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=self.folder, stdout=output,
-                                       stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if completed.returncode != 0:
-            raise MeasureError(f"ngspice exited with {completed.returncode} on {name}, see {log}")
+        commands = [f"alterparam width_p = {width:.9e}", f"alterparam packet = {packet}", "reset", *self.trial,
+                    "destroy all"]
         try:
-            values = flip.parse_trial(text, "mismatch_trial", FIELDS)
+            values = flip.parse_trial(self.session.run(commands), "mismatch_trial", FIELDS)
         except MeasureError as error:
-            raise MeasureError(f"{name}: {error}, see {log}") from None
+            raise MeasureError(f"{name}: {error}, see {self.folder / 'sample.log'}") from None
 
         # Read the latch as the search's decision
         values = dict(values, cmp=values["latch"], cf=1.0)
         if packet:
             self.done.append(values)
         return values
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        return self.session.__exit__(kind, value, traceback)
 
 
 def includes():
@@ -92,14 +94,14 @@ def includes():
 
 def main():
     try:
-        trials = Trials(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), includes())
+        with Trials(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), includes()) as trials:
 
-        # Measure the output with no charge
-        zero = trials(FIRST_WIDTH, packet=0)
-        report(f"no charge: output {zero['strobe'] * 1e3:+.4f} mV, OTA input {zero['input'] * 1e3:+.4f} mV")
+            # Measure the output with no charge
+            zero = trials(FIRST_WIDTH, packet=0)
+            report(f"no charge: output {zero['strobe'] * 1e3:+.4f} mV, OTA input {zero['input'] * 1e3:+.4f} mV")
 
-        # Search the flip, then refer its charge to the output
-        result = flip.search(THRESHOLD, trials, FIRST_WIDTH, HALF_WIDTH, LARGEST_BRACKET, MOST_TRIALS, report)
+            # Search the flip, then refer its charge to the output
+            result = flip.search(THRESHOLD, trials, FIRST_WIDTH, HALF_WIDTH, LARGEST_BRACKET, MOST_TRIALS, report)
         error, gain = flip.charge_referred_error([values["charge"] for values in trials.done],
                                                  [values["strobe"] for values in trials.done],
                                                  result.charge, result.threshold)

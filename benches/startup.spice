@@ -1,4 +1,7 @@
 HUTIN start-up from a supply ramp
+* Looser tolerance than most benches: at reltol 1e-3 the ready time was unchanged at tt and
+* ss_cold, in 68% of the CPU time (README).
+.options reltol=1e-3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/sequencer/sequencer.spice

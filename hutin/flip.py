@@ -246,6 +246,21 @@ def search(threshold, run, first_step, half_width, largest_bracket, most_trials,
     return flip_error(records, largest_bracket)
 
 
+def line_fit(xs, ys):
+    """Least-squares slope and intercept of ys against xs."""
+    if len(xs) != len(ys):
+        raise MeasureError(f"{len(xs)} abscissas against {len(ys)} ordinates")
+    if not all(math.isfinite(value) for value in [*xs, *ys]):
+        raise MeasureError("a point of the line is not finite")
+    if len(xs) < 2 or max(xs) - min(xs) <= 0:
+        raise MeasureError("a line needs points at two different abscissas at least")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
 def charge_referred_error(charges, strobes, flip_charge, threshold):
     """Threshold error of the flip charge, referred to the output by the measured gain.
 
@@ -253,17 +268,9 @@ def charge_referred_error(charges, strobes, flip_charge, threshold):
     delivered charges of the trials, so an offset of the integrator shows
     in the error while the gain of the loop and Cf do not.
     """
-    if len(charges) != len(strobes):
-        raise MeasureError(f"{len(charges)} charges against {len(strobes)} outputs")
-    if len(charges) < 2 or max(charges) - min(charges) <= 0:
-        raise MeasureError("the gain needs trials of at least two different charges")
-    values = [*charges, *strobes, flip_charge, threshold]
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError("a charge, an output or the threshold is not finite")
-    mean_charge = sum(charges) / len(charges)
-    mean_strobe = sum(strobes) / len(strobes)
-    spread = sum((charge - mean_charge) ** 2 for charge in charges)
-    gain = sum((charge - mean_charge) * (strobe - mean_strobe) for charge, strobe in zip(charges, strobes)) / spread
+    gain, _ = line_fit(charges, strobes)
+    if not all(math.isfinite(value) for value in (flip_charge, threshold)):
+        raise MeasureError("the flip charge or the threshold is not finite")
     if not gain > 0:
         raise MeasureError(f"the output falls with the charge ({gain:+.4g} V/C)")
     return gain * flip_charge - threshold, gain

@@ -6,7 +6,8 @@ from hutin.measure import MeasureError
 
 # Lines of an ngspice log that make its values worthless
 _FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter",
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter"
+    r"|is not available or has zero length",
     re.I | re.M,
 )
 

@@ -349,3 +349,47 @@ def test_bench_missing_header_fails(tmp_path):
     assert completed.returncode != 0
     assert "header.spice is missing" in completed.stderr
     assert "flip_error_mv" not in completed.stdout
+
+
+# Lines through trials
+
+def test_line_fit_known_answer_in_any_order():
+    xs = [1.0, 2.0, 4.0]
+    ys = [0.5 + 2.0 * x for x in xs]
+    for order in ((0, 1, 2), (2, 0, 1)):
+        slope, intercept = flip.line_fit([xs[k] for k in order], [ys[k] for k in order])
+        print(f"slope {slope:.6g}, intercept {intercept:.6g}")
+        assert slope == pytest.approx(2.0, rel=1e-12)
+        assert intercept == pytest.approx(0.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("xs, ys, message", [
+    ([1.0], [2.0], "two different"),
+    ([1.0, 1.0], [2.0, 3.0], "two different"),
+    ([1.0, 2.0], [2.0], "ordinates"),
+    ([1.0, float("nan")], [2.0, 3.0], "not finite"),
+])
+def test_line_fit_rejects(xs, ys, message):
+    with pytest.raises(MeasureError, match=message):
+        flip.line_fit(xs, ys)
+
+
+def test_charge_referred_error_known_answer():
+    # Output 0.47 V/pC through an offset of +4 mV, flip at 1.2 pC against a 0.57 V threshold
+    charges = [1.0e-12, 1.1e-12, 1.3e-12]
+    strobes = [0.004 + 0.47e12 * charge for charge in charges]
+    error, gain = flip.charge_referred_error(charges, strobes, 1.2e-12, 0.57)
+    print(f"error {error * 1e3:+.4f} mV at {gain * 1e-12:.4f} V/pC")
+    assert gain == pytest.approx(0.47e12, rel=1e-9)
+    assert error == pytest.approx(0.47 * 1.2 - 0.57, abs=1e-9)
+
+    # Show that a doubled gain and a swapped threshold sign are seen
+    doubled, _ = flip.charge_referred_error(charges, [2 * value for value in strobes], 1.2e-12, 0.57)
+    assert doubled == pytest.approx(2 * 0.47 * 1.2 - 0.57, abs=1e-6)
+    swapped, _ = flip.charge_referred_error(charges, strobes, 1.2e-12, -0.57)
+    assert swapped == pytest.approx(0.47 * 1.2 + 0.57, abs=1e-9)
+
+
+def test_charge_referred_error_rejects_a_falling_output():
+    with pytest.raises(MeasureError, match="falls"):
+        flip.charge_referred_error([1e-12, 2e-12], [0.5, 0.3], 1.5e-12, 0.4)

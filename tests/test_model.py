@@ -59,6 +59,8 @@ def test_check_log_refuses_a_failed_simulation():
     spicelog.check_log("Circuit: deck\nmodel_neuron 1 vout 0.5\n")
     with pytest.raises(MeasureError, match="(?i)timestep too small"):
         spicelog.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    with pytest.raises(MeasureError, match="not available"):
+        spicelog.check_log("Warning from checkvalid: vector q_s is not available or has zero length.\n")
 
 
 def test_closed_loop_gain():
