@@ -1,6 +1,9 @@
 HUTIN model bench, transistor neuron
 * benches/model.py writes the includes after the title line and the word
 * lines of its frames in place of the pattern line.
+* Looser tolerance than the block decks: at reltol 1e-3 the agreement moved from 0.835% to
+* 0.864% and no frame by more than 0.17 mV at tt, in 69% of the CPU time (README).
+.options reltol=1e-3
 
 * Supplies and references
 Vdd vdd 0 {vdd}
