@@ -1,4 +1,7 @@
 HUTIN integrator settling to a 0.4 V step
+* Looser tolerance than most benches: at reltol 1e-3 settle_ns moved by 1 ps at tt and
+* ss_hot, in 87% of the CPU time (README).
+.options reltol=1e-3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/ota.spice
