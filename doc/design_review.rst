@@ -80,7 +80,7 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P11
      - The flip bench referred the flip charge to the output through the slope of its bracket and printed 6.0 to 9.6 mV, while the output at the strobe lay 15.5 mV beyond +0.3 V and 36 mV beyond +0.55 V at the flip. The comparator's kickback, which grows with each input's gate drive and divides differently between the outputs and the threshold pins, magnified every threshold.
      - serious
-     - flip_error_mv is now the differential output at the strobe at the flip less the threshold, searched across full scale in running frames, with the flip charge over the measured Cf printed beside it. The comparator gives the kicked charge back through gate dummies driven a buffer delay after the tail, and its clock edge is sharper (doc/failures.md).
+     - flip_error_mv is now the differential output at the strobe at the flip less the threshold, searched across full scale in running frames, with the flip charge over the measured Cf printed beside it. Gate dummies first gave the kicked charge back, which held only for one threshold driver (P19). The comparator now subtracts the threshold on sampling capacitors ahead of a preamplifier, so it decides near zero and the kick falls equally on both sides (doc/failures.md).
      - ``flip`` at tt, ``neuron`` with thresholds 25 to 30 mV from their outputs near full scale at every corner.
    * - P12
      - cmloop sets its operating point without the CMFB, so it cannot catch a slip in the CMFB's wiring.
@@ -95,10 +95,35 @@ The plan was reviewed before design work by working concrete failing cases throu
    * - P14
      - The cmp input to the fire register fails single-cycle timing at the slow corner.
      - moderate
-     - flow/constraint.sdc times cmp from the falling clock edge with the strobe-to-cmp delay that benches/cmp_delay.spice measured (1.90 ns at ss_hot with a 1 mV input, 0.92 ns at ff_hot at full scale), shorter than the 2.2 to 2.4 ns of the finding, and declares a two-cycle setup and one-cycle hold path from cmp to fire, with its reason beside it.
-     - ``flow``: 1.333 ns of setup and 0.126 ns of hold slack at the slow and fast libraries with a 5% derate, in the CI run of commit 7d78474.
+     - flow/constraint.sdc times cmp from the falling clock edge with the strobe-to-cmp delay that benches/cmp_delay.spice measures with the comparator and the phases block extracted (2.749 ns at ss_cold with a 1 mV input, 1.027 ns at ff_hot at full scale, run on commit 9e1a919), and declares a two-cycle setup and one-cycle hold path from cmp to fire, with its reason beside it.
+     - ``flow``: setup and hold slack at the slow and fast libraries with a 5% derate (README).
    * - P15
      - A full-scale flip search in running frames overruns the CPU budget as one run.
      - moderate
-     - ``flip`` is a command bench that runs each threshold's search as its own worker, one ngspice thread and one folder each, with its bracket set from a first trial's measured gain.
-     - The README's CPU table and the wall time of CI. In the CI run of commit 7d78474 the flip bench took 19 min 34 s of wall time beside the other benches, over the 15-minute aim, while the neuron bench's two processes a corner shared the cores.
+     - ``flip`` is a command bench that runs each search as its own worker, one ngspice session, thread and folder each, without the sequencer's gates, and places each trial by a secant step on the measured output, so a search takes two to seven trials where bisection took nine.
+     - The README's CPU table and the wall time of CI. In the CI run of commit 7d78474 the flip bench took 19 min 34 s of wall time beside the other benches; in the CI run of commit e3c6fb1 it took 5 min 18 s (from its first file to its command log), beside the neuron bench's 9 min 20 s and the mismatch bench's 8 min 36 s.
+   * - P16
+     - The bank breaks the CI budget: CI took 204 CPU-minutes on commit ed8d307, and a trial bank frame took about 265 CPU-seconds at tt.
+     - serious
+     - The neuron's benches gave up CPU without a frame, corner, threshold or sample: secant searches in one ngspice session for ``flip`` and ``mismatch``, no sequencer gates in either, reltol 1e-3 where a bench's figures moved by less than a tenth of their margin (``neuron``, ``startup``, ``settle`` and the model bench's transistor neuron), and a start-up run of 0.7 us. The CMFB fault stays on output_cm_error_mv, because neither start-up (whose run cannot show a failing time short of 2 us) nor settling (9.0 ns with the slip) can fail on it.
+     - The README's CPU table and the time of the CI run that it names: 139.1 CPU-minutes (8262 s user, 84 s system) and 23 min 56 s of wall time on 8 cores in the CI run of commit e3c6fb1.
+   * - P17
+     - Bank thresholds placed from the typical cell step fire wrongly at ss and ff, where Cf moves by 11%.
+     - serious
+     - Part of the bank, not built yet: a one-slice calibration run at each corner places the thresholds between the measured outputs of whole cell counts.
+     - ``bank_calibration`` in signoff/pending until the bank bench exists.
+   * - P18
+     - One vocm source cannot hold sixteen CMFB loops, and one vcmi source ends reset 40 mV low.
+     - serious
+     - Part of the bank, not built yet. The single neuron's own common mode no longer grows with the column's current (the tail cascode and the CMFB switch mend, doc/failures.md), which leaves the bank only the shared lines to solve.
+     - ``bank_references`` in signoff/pending.
+   * - P19
+     - The gate dummies' kickback cancellation holds only while the threshold pins see the integrator's output impedance: through 100 ohm the flip missed +0.55 V by 27.7 mV.
+     - serious
+     - The comparator samples the threshold onto two 0.4 pF capacitors through reset and integration and disconnects its pins at the decision, and a preamplifier shields the capacitors from the StrongARM's kick.
+     - ``flip`` searches plus and minus 0.55 V through 100 ohm and 5 kohm besides its five thresholds through 1 kohm, and flip_error_mv is the worst of all nine. With sixteen comparators on one line the bank's part is ``bank_threshold_line`` in signoff/pending.
+   * - P20
+     - vbp also drives each OTA's tail, so sixteen OTAs put 45 to 65 pF on it and the bank starts in 4 to 6 us.
+     - moderate
+     - Part of the bank, not built yet. The tail's new cascode adds 228 um of gate on vbpc to each OTA, which the count of every line's gate load must include.
+     - ``bank_bias`` in signoff/pending until bank_startup runs.

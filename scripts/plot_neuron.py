@@ -55,7 +55,7 @@ def main():
     bottom.set_ylabel("V")
     bottom.legend(loc="upper left", fontsize=8)
     bottom.grid(alpha=0.3)
-    figure.suptitle("HUTIN neuron at tt, twenty-two frames (OTA and CMFB extracted)")
+    figure.suptitle("HUTIN neuron at tt, twenty-two frames (every analog cell extracted)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     print(f"plot_neuron: wrote {target}")
