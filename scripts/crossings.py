@@ -16,6 +16,11 @@ import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from hutin import netlists  # noqa: E402
+
 CONFIG = "scripts/crossings.toml"
 LIMITS = "signoff/hutin.limits.toml"
 DOC = "doc/crossings.md"
@@ -247,16 +252,6 @@ def passives_text():
     return "The blocks use neither resistors nor capacitors of the kit, so the res and cap corners change nothing."
 
 
-def netlists_text(config):
-    """Which blocks are simulated as extracted and which as schematics."""
-    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
-    if not drawn:
-        return "Every figure is from the schematics with estimated wire loads."
-    names = " and ".join(drawn)
-    return (f"The drawn cells ({names}) are simulated as extracted from their layout, and the other blocks "
-            "from their schematics with estimated wire loads.")
-
-
 def write_doc(document, config, benches, corners, bounds, results, run_info):
     ci_corners = read_toml(LIMITS).get("corner", [])
     ci_names = ", ".join(corner["name"] for corner in ci_corners)
@@ -308,7 +303,7 @@ def write_doc(document, config, benches, corners, bounds, results, run_info):
         "",
         f"The figures below come from one run of {run_info['command']} on commit {run_info['commit']}, "
         f"on {run_info['date']}. It took {run_info['cpu_min']:.1f} CPU-minutes and {run_info['wall_min']:.1f} "
-        f"minutes with {plural(run_info['jobs'], 'run')} at a time. {netlists_text(config)} A missed limit is marked in bold.",
+        f"minutes with {plural(run_info['jobs'], 'run')} at a time. {netlists.describe(config)} The start-up bench's sequencer is simulated from the kit's standard-cell SPICE netlists. A missed limit is marked in bold.",
         "",
     ]
     if run_info["changed"]:
