@@ -36,12 +36,12 @@ The plan was reviewed before design work by working concrete failing cases throu
      - A gap between the output and threshold common modes moves the two-pair comparator's flip by vth delta/Vov.
      - serious
      - The comparator now subtracts the threshold on its sampling capacitors and always decides near zero, so a common-mode gap moves its flip only through mismatch (the model bench's comparator coefficient fell from -2.6 to about 0.01 /V). vbn comes from a replica of the OTA's sink and cascode branch, fed through the same vbp and vbpc devices as a top source. Half the sinks sit on vcmfb and C1 and C2 are 240 fF each. The gap's growth with the column's current was traced to the tail and to the CMFB's output-side switches and mended (doc/failures.md).
-     - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1). ``make review`` runs ``flip_cm``, the flip search at +0.3 V at tt with the threshold common mode moved by -5, 0 and +5 mV. On commit c76b3bd it gave -6.17, -2.82 and +0.67 mV, so the flip moves by 0.68 mV for each mV of gap. The case of plus and minus 0.57 V at ss_cold was run on the comparator alone with scripts/comparator_flip.py, not in the flip bench.
+     - ``loop`` prints the static common-mode gap, ``neuron`` the gap at every strobe, and ``mismatch`` runs at a +0.57 V threshold where the term is large (S1). ``make review`` runs ``flip_cm``, the flip search at +0.3 V at tt with the threshold common mode moved by -5, 0 and +5 mV. With the two-pair comparator (commit c76b3bd) it gave -6.17, -2.82 and +0.67 mV, 0.68 mV of flip for each mV of gap. With the sampling comparator (commit c3ec988, whose circuits are those of e3c6fb1) it gave +0.87, +0.84 and +0.87 mV, under 0.03 mV for 5 mV of gap either way. The case of plus and minus 0.57 V at ss_cold with a gap has not been run on the sampling comparator.
    * - P6
      - vcmfb has no DC path and no defined start.
      - serious
      - A start switch with a half-size dummy joins vcmfb to vbn while init is high, and the sequencer holds the integrator in reset while rst_n is low.
-     - ``startup`` ramps the supply and reports the time to right fire bits with the common mode within 50 mV at every strobe. ``make review`` runs ``vcmfb_start``, the neuron with vcmfb started at 0 V and at vdd. Started at 0 V, the output common mode came within 2 mV of its settled value after 6 frames at tt and at ss_cold. Started at vdd, it took 0 frames at tt and 2 at ss_cold. This ran on commit 8001d0d, before the comparator's kickback cancellation.
+     - ``startup`` ramps the supply and reports the time to right fire bits with the common mode within 50 mV at every strobe. ``make review`` runs ``vcmfb_start``, the neuron with vcmfb started at 0 V and at vdd. On commit 55abf88, whose circuits are those of e3c6fb1, the output common mode started at 0 V came within 2 mV of its settled value after 5 frames at tt and at ss_cold, and started at vdd after 0 frames at tt and 1 at ss_cold.
    * - P7
      - The column cannot deliver the settle bench's 0.4 pC packet.
      - moderate

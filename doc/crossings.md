@@ -31,18 +31,18 @@ The limits are the specification's rows, except those of the comparator, which h
 
 ## Results
 
-The figures below come from one run of `make crossings` on commit ef2d573 with uncommitted changes, on 2026-12-25. It took 77.0 CPU-minutes and 25.7 minutes with 3 runs at a time. The drawn cells (ota and cmfb) are simulated as extracted from their layout, and the other blocks from their schematics with estimated wire loads. A missed limit is marked in bold.
+The figures below come from one run of `make crossings` on commit c3ec988, on 2026-12-26. It took 39.9 CPU-minutes and 13.3 minutes with 3 runs at a time. The cells bias, ota, cmfb, integrator, comparator, phases are simulated as extracted from their layout (capacitance only), with the floorplan's estimated wiring between them. The start-up bench's sequencer is simulated from the kit's standard-cell SPICE netlists. A missed limit is marked in bold.
 
 | Figure | Limit | ss_cold | ff_hot_low_vdd | ff_passives_high | ss_passives_low | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| Integrator settling to 0.5% of a 0.4 V differential output step, either sign (settle.settle_ns) | at most 20 ns | 11.2 | 11.1 | 11.79 | 11.06 | 9.318 | 10.36 | 10.69 | 13.11 |
-| OTA unity-gain frequency with the integrator load (loop.ugf_mhz) | at least 120 MHz | 301 | 214.1 | 191.1 | 250.5 | 294.9 | 230.9 | 271.8 | 199.8 |
-| Differential loop phase margin (loop.pm_deg) | at least 60 deg | 89.71 | 90.38 | 91.62 | 91.3 | 92.28 | 91.52 | 91.15 | 92.06 |
-| CMFB loop phase margin (cmloop.pm_deg) | at least 55 deg | 76.58 | 76.46 | 76 | 74.6 | 75.92 | 76.37 | 74.82 | 74.28 |
-| Time from the supply ramp to correct fire bits with the output common mode within 50 mV (startup.ready_us) | at most 2 us | 0.355 | 0.275 | 0.275 | 0.315 | 0.355 | 0.275 | 0.355 | 0.275 |
+| Integrator settling to 0.5% of a 0.4 V differential output step, either sign (settle.settle_ns) | at most 20 ns | 9.619 | 10.82 | 11.23 | 10.16 | 8.397 | 9.702 | 9.903 | 12.64 |
+| OTA unity-gain frequency with the integrator load (loop.ugf_mhz) | at least 120 MHz | 245.2 | 189.1 | 167.3 | 208.8 | 250.5 | 200.9 | 219.5 | 167.2 |
+| Differential loop phase margin (loop.pm_deg) | at least 60 deg | 93.47 | 88.8 | 89.54 | 90.68 | 90.55 | 89.7 | 92.12 | 90.54 |
+| CMFB loop phase margin (cmloop.pm_deg) | at least 55 deg | 76.31 | 79.39 | 78.67 | 77.39 | 79.1 | 79.24 | 75.95 | 76.76 |
+| Time from the supply ramp to correct fire bits with the output common mode within 50 mV (startup.ready_us) | at most 2 us | 0.395 | 0.275 | 0.275 | 0.315 | 0.355 | 0.315 | 0.355 | 0.275 |
 | Comparator wrong decisions, fixed cases (comparator.wrong_decisions) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Comparator decision time, +2 mV (comparator.delay_pos_ns) | at most 2.5 ns | 0.8993 | 0.7655 | 0.7655 | 0.9718 | 0.7861 | 0.8446 | 0.7891 | 0.8905 |
-| Comparator decision time, -2 mV (comparator.delay_neg_ns) | at most 2.5 ns | 0.9942 | 0.8374 | 0.8374 | 1.074 | 0.8591 | 0.9214 | 0.8747 | 0.9849 |
+| Comparator decision time, +2 mV (comparator.delay_pos_ns) | at most 2.5 ns | 1.722 | 1.045 | 1.04 | 1.499 | 1.584 | 1.362 | 1.105 | 1.141 |
+| Comparator decision time, -2 mV (comparator.delay_neg_ns) | at most 2.5 ns | 1.818 | 1.126 | 1.124 | 1.61 | 1.638 | 1.437 | 1.21 | 1.26 |
 
 ## Failures and misses
 
@@ -52,11 +52,11 @@ Every bench ran at every crossing and met every limit.
 
 | Bench | CPU over all crossings | Longest run |
 |---|---|---|
-| settle | 7.9 min | 66 s at sf_hot |
-| loop | 0.9 min | 7 s at ff_hot_low_vdd |
-| cmloop | 0.9 min | 7 s at sf_cold |
-| startup | 66.0 min | 641 s at fs_cold |
-| comparator | 1.5 min | 13 s at sf_hot |
+| settle | 6.8 min | 54 s at fs_hot |
+| loop | 1.1 min | 9 s at fs_hot |
+| cmloop | 1.2 min | 10 s at ff_hot_low_vdd |
+| startup | 28.4 min | 229 s at ff_hot_low_vdd |
+| comparator | 2.3 min | 21 s at ss_cold |
 
 ## Not covered
 
