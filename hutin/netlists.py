@@ -1,4 +1,4 @@
-"""Which cells a signoff configuration simulates as extracted, in words for the records."""
+"""Extracted cells in words."""
 
 
 def describe(config):

@@ -48,7 +48,7 @@ Doubling C1 and C2 and putting half the sinks on vcmfb added load to the outputs
 
 ## Comparator noise over its budget
 
-The plan budgets 0.4 mV rms for the comparator in the 1 mV noise row. In the CI run of commit 5229e29, the noise bench's estimate of the comparator's input-stage noise is 0.56 mV (ss_cold) to 0.88 mV rms (ff_hot), and the total 0.64 to 0.96 mV rms, inside the stretch row. The rebuilt comparator's 12/1.5 um input devices and its short evaluation window (about 0.2 ns) set this part. It was left as it is because larger input devices raise kickback and input capacitance, which move the common-mode gap that sets the firing accuracy.
+The plan budgets 0.4 mV rms for the comparator in the 1 mV noise row. In the CI run of commit 5229e29, the noise bench's estimate of the comparator's input-stage noise is 0.56 mV (ss_cold) to 0.88 mV rms (ff_hot), and the total 0.64 to 0.96 mV rms, inside the stretch row. The rebuilt comparator's 12/1.5 um input devices and its short evaluation window (about 0.2 ns) set this part. It was left as it is because larger input devices raise kickback and input capacitance, which move the common-mode gap that sets the firing accuracy. The sampling comparator that replaced it gives 0.41 to 0.73 mV rms from its front end and 0.14 to 0.19 mV rms of sampling kT/C at the output (CI run of commit e3c6fb1, ss_cold to ff_hot), still over the budget, and the total is 0.50 to 0.83 mV rms, inside the stretch row.
 
 ## Firing point magnified near full scale
 
@@ -56,7 +56,7 @@ In the CI run of commit af43903 at tt, the differential output at the strobe lay
 
 ## Output common mode at the strobe with column current
 
-With the kickback cancelled, the output common mode at the strobe no longer grows with the output in packet frames (within 0.6 mV of 0.903 V from -0.51 to +0.51 V in the scratch deck above). In the neuron bench, where the column's cells draw common-mode current through the whole integration, it still rises with the number of cells, from 3.5 mV above vocm with no cell to 8.8 mV with eight cells on one side (commit c76b3bd, tt, schematic). That is inside the 50 mV row but over the 2 mV budget, and the comparator turns it into about 0.7 mV of flip for each mV of gap at +0.3 V (flip_cm in `make review`). Frames placed 25 mV from a near-full-scale threshold all fire correctly at tt and ss_hot, so it was left as it is. Its cause has not been isolated.
+With the kickback cancelled, the output common mode at the strobe no longer grows with the output in packet frames (within 0.6 mV of 0.903 V from -0.51 to +0.51 V in the scratch deck above). In the neuron bench, where the column's cells draw common-mode current through the whole integration, it still rises with the number of cells, from 3.5 mV above vocm with no cell to 8.8 mV with eight cells on one side (commit c76b3bd, tt, schematic). That is inside the 50 mV row but over the 2 mV budget, and the comparator turns it into about 0.7 mV of flip for each mV of gap at +0.3 V (flip_cm in `make review`). Frames placed 25 mV from a near-full-scale threshold all fire correctly at tt and ss_hot, so it was left as it is then. Its cause was isolated later (Cause of the common-mode gap with column current, below).
 
 ## Model bench cell current 13% high
 
