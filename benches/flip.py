@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
-import shutil
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -133,21 +132,6 @@ def search_case(case):
     return case, result, ""
 
 
-def includes():
-    """Files each trial deck includes, all of which must exist."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(", ".join(missing) + " not set; run the bench with signoff")
-    paths = [pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), COLUMN, WIRING]
-    for path in [*paths, TEMPLATE]:
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
-    if shutil.which("ngspice") is None:
-        raise MeasureError("ngspice is not on the PATH")
-    return [str(path) for path in paths]
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--thresholds", type=float, nargs="+",
@@ -158,7 +142,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        files = includes()
+        files = session.trial_includes(TEMPLATE, COLUMN, WIRING)
         cf_wiring = neuron.plate_coupling(pathlib.Path(files[1]).read_text())
     except MeasureError as error:
         print(f"flip: error: {error}", file=sys.stderr)

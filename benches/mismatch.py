@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import shutil
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -77,24 +76,10 @@ class Trials:
         return self.session.__exit__(kind, value, traceback)
 
 
-def includes():
-    """Files each trial deck includes, all of which must exist."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(", ".join(missing) + " not set; run the bench with signoff")
-    paths = [pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), COLUMN, WIRING]
-    for path in [*paths, TEMPLATE]:
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
-    if shutil.which("ngspice") is None:
-        raise MeasureError("ngspice is not on the PATH")
-    return [str(path) for path in paths]
-
-
 def main():
     try:
-        with Trials(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), includes()) as trials:
+        files = session.trial_includes(TEMPLATE, COLUMN, WIRING)
+        with Trials(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), files) as trials:
 
             # Measure the output with no charge
             zero = trials(FIRST_WIDTH, packet=0)

@@ -1,5 +1,8 @@
 """ngspice in pipe mode, for searches that rerun one circuit."""
 
+import os
+import pathlib
+import shutil
 import subprocess
 
 from hutin.measure import MeasureError
@@ -94,3 +97,18 @@ def split_control(text):
     if not trial:
         raise MeasureError("the deck's control block has no trial commands")
     return deck, setup, trial
+
+
+def trial_includes(template, *files):
+    """Files each trial deck includes after signoff's header and netlist, all of which must exist."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(", ".join(missing) + " not set; run the bench with signoff")
+    paths = [pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), *files]
+    for path in [*paths, template]:
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice is not on the PATH")
+    return [str(path) for path in paths]

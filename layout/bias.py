@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 # Bias generator layout
 
-import pathlib
-import sys
-
-import gdstk
-
-from drawing import BAR, ENDCAP, MET1, MET3, NWELL, TAP_WIDTH, Drawing, Row, drop, island, trunk
+from drawing import BAR, ENDCAP, MET1, MET3, NWELL, TAP_WIDTH, Drawing, Row, drop, island, trunk, write_cells
 
 # Device sizes of spice/bias.spice: finger width and length, and finger count where there are several
 UNIT = (5.12, 1.0)                # PMOS bias unit: XMR, XMM1, XMM5, XMV and each finger of XMS
@@ -205,14 +200,7 @@ def draw_bias():
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = draw_bias()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    path = folder / f"{cell.name}.gds"
-    library.write_gds(path)
-    print(f"wrote {path}")
+    write_cells(draw_bias())
 
 
 if __name__ == "__main__":

@@ -2,13 +2,10 @@
 # Comparator layout
 
 import math
-import pathlib
-import sys
 
-import gdstk
 
 from drawing import (BAR, IMPLANT, LVTN, MET1, MET2, MET3, MET4, NSDM, NWELL, PAD, POLY, PSDM, STRIP, TAP_WIDTH, VIA1,
-                     Drawing, Row, drop, mim, trunk)
+                     Drawing, Row, drop, mim, trunk, write_cells)
 
 # Device sizes of spice/comparator.spice: finger width and length
 CAP = 14.0                   # XCSP, XCSN
@@ -485,14 +482,7 @@ def draw_comparator():
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = draw_comparator()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    path = folder / f"{cell.name}.gds"
-    library.write_gds(path)
-    print(f"wrote {path}")
+    write_cells(draw_comparator())
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 # Drawing steps for the analog cells
 
+import pathlib
+import sys
+
 import gdstk
 
 GRID = 0.005
@@ -327,3 +330,15 @@ def mim(d, x, y, size=11.0):
     inset = half - MIM_VIA_ENCLOSURE
     d.cuts(VIA3, 0.2, 0.2, x - inset, y - inset, x + inset, y + inset)
     d.box(MET4, x - half, y - half, x + half, y + half)
+
+
+def write_cells(*cells):
+    """Write each cell to its own GDS file in the folder given on the command line."""
+    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        path = folder / f"{cell.name}.gds"
+        library.write_gds(path)
+        print(f"wrote {path}")

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 # Integrator layout
 
-import pathlib
-import sys
-
-import gdstk
-
-from drawing import LI, MET1, MET2, MET3, MET4, MIM_ENCLOSURE, NWELL, TAP_WIDTH, Drawing, Row, drop, island, mim, trunk
+from drawing import (LI, MET1, MET2, MET3, MET4, MIM_ENCLOSURE, NWELL, TAP_WIDTH, Drawing, Row, drop, island, mim, trunk,
+                     write_cells)
 
 UNIT = 12.18               # capm side of one MIM unit, four make the 24.5 um capacitor of the schematic
 GAP_X = 2.6                # capm gap between columns, room for two met2 verticals in the centre one
@@ -184,14 +180,7 @@ def draw_integrator():
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = draw_integrator()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    path = folder / f"{cell.name}.gds"
-    library.write_gds(path)
-    print(f"wrote {path}")
+    write_cells(draw_integrator())
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 # OTA and CMFB layout
 
-import pathlib
-import sys
 
 import gdstk
 
 from drawing import (BAR, ENDCAP, LVTN, MET1, MET2, MET3, MET4, MIM_ENCLOSURE, NWELL, PAD, POLY, TAP_WIDTH, VIA1, Drawing,
-                     Row, drop, island, mim, trunk, units)
+                     Row, drop, island, mim, trunk, units, write_cells)
 
 
 def draw_ota():
@@ -396,15 +394,7 @@ def draw_cmfb():
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_ota, draw_cmfb):
-        cell = draw()
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
-        path = folder / f"{cell.name}.gds"
-        library.write_gds(path)
-        print(f"wrote {path}")
+    write_cells(draw_ota(), draw_cmfb())
 
 
 if __name__ == "__main__":

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 # Phase driver layout
 
-import pathlib
-import sys
-
-import gdstk
-
-from drawing import IMPLANT, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP_WIDTH, Drawing, Row, drop, trunk
+from drawing import IMPLANT, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP_WIDTH, Drawing, Row, drop, trunk, write_cells
 
 INVERTER = (1.68, 1, 0.84, 1)     # PMOS W and nf, NMOS W and nf
 NOR = (3.36, 0.84)                # each PMOS of the series pair, each NMOS
@@ -211,16 +206,10 @@ def draw_phases():
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
     cell = draw_phases()
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"cell {cell.name} is {x1 - x0:.2f} by {y1 - y0:.2f} um")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    path = folder / f"{cell.name}.gds"
-    library.write_gds(path)
-    print(f"wrote {path}")
+    write_cells(cell)
 
 
 if __name__ == "__main__":

@@ -74,3 +74,40 @@ def test_session_fails_on_a_missing_deck(tmp_path):
     with pytest.raises(MeasureError):
         with session.Session(tmp_path / "absent.spice", tmp_path, tmp_path / "absent.log") as run:
             run.run(["op"])
+
+
+def _signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return header, netlist
+
+
+def test_trial_includes_in_order(tmp_path, monkeypatch):
+    header, netlist = _signoff_files(tmp_path, monkeypatch)
+    column = tmp_path / "column.spice"
+    wiring = tmp_path / "wiring.spice"
+    for path in (column, wiring):
+        path.write_text("* part\n")
+    files = session.trial_includes(CASE, column, wiring)
+    print(f"includes {files}")
+    assert files == [str(header), str(netlist), str(column), str(wiring)]
+
+
+def test_trial_includes_without_signoff(tmp_path, monkeypatch):
+    _signoff_files(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(MeasureError, match="SIGNOFF_NETLIST not set"):
+        session.trial_includes(CASE)
+
+
+def test_trial_includes_missing_file(tmp_path, monkeypatch):
+    _signoff_files(tmp_path, monkeypatch)
+    with pytest.raises(MeasureError, match="wiring.spice is missing"):
+        session.trial_includes(CASE, tmp_path / "wiring.spice")
+    with pytest.raises(MeasureError, match="nothing.spice is missing"):
+        session.trial_includes(tmp_path / "nothing.spice")

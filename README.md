@@ -28,7 +28,7 @@ The datasheet, doc/datasheet.md, describes the neuron for you as a user of the I
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` with an empty HOME in a clean clone of commit e3c6fb1, in which `signoff run signoff/core.toml` and `signoff run signoff/hutin.toml` both ended SIGNOFF PASS. Later commits changed only documents, comments, the plots' titles, and the record scripts that run outside CI (crossings, characterisation, linearity) with their tests. Every analog cell (bias, ota, cmfb, integrator, comparator, phases) is simulated as extracted from its layout (capacitance only) with the estimated wiring of the floorplan between the cells. The sequencer's standard cells are simulated from the kit's SPICE netlists, so signoff prints the start-up row, whose deck carries those cells, as met on the schematic. The worst value over the corners that the row names is shown, with its corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C), with the passives high at the slow corners and low at the fast one. doc/datasheet.md gives every corner's figure.
+Every figure below comes from one run: `bash .ci/run` with an empty HOME in a clean clone of commit e3c6fb1, in which `signoff run signoff/core.toml` and `signoff run signoff/hutin.toml` both ended SIGNOFF PASS. Later commits changed only documents, the plots' titles, the record scripts that run outside CI (crossings, characterisation, linearity) with their tests, and moved two repeated helpers (the search benches' includes and the layout scripts' GDS writing) into shared modules, with the drawn shapes unchanged. Every analog cell (bias, ota, cmfb, integrator, comparator, phases) is simulated as extracted from its layout (capacitance only) with the estimated wiring of the floorplan between the cells. The sequencer's standard cells are simulated from the kit's SPICE netlists, so signoff prints the start-up row, whose deck carries those cells, as met on the schematic. The worst value over the corners that the row names is shown, with its corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C), with the passives high at the slow corners and low at the fast one. doc/datasheet.md gives every corner's figure.
 
 | Row | Limit | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
