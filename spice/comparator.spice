@@ -3,7 +3,7 @@
 .subckt comparator vdd vss inp inn thp thn vocm vbn clk zero zerob load loadb sense senseb q qb
 
 * Sampling capacitors, top plate on the gates
-XCSP gp ap sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF against about 0.07 pF of preamplifier gate, so the gates see 0.85 of the output
+XCSP gp ap sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF against about 0.07 pF of preamplifier gate, so the gates see 0.85 of the output; 0.16 mV rms of kT/C at the output (noise, tt)
 XCSN gn an sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * Outer plates on the threshold pins through reset and integration
@@ -34,8 +34,8 @@ XZPN gn zerob vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0
 * output switch, whose resistance follows the output level, so the flip moved
 * with the threshold. The preamplifier's outputs are equal at the flip and
 * take the kick alike.
-XPT ptail vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ two of the OTA's 5 um sink fingers, about 50 uA
-XP1 pn gp ptail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ 16 um2: sigma(dVt) 1.9 mV; gm/ID near 20 for gain
+XPT ptail vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ two of the OTA's 5 um sink fingers, about 50 uA of the comparator's 60.8 uA (comparator_check, tt)
+XP1 pn gp ptail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ 16 um2: sigma(dVt) 1.9 mV; gm/ID near 20 for gain; the comparator's offset is 4.5 mV sigma at the output (mismatch) and its noise 0.51 mV rms (noise), both tt
 XP2 pp gn ptail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ as XP1
 XL1 pn pn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ low threshold keeps the outputs at 0.9 to 1.3 V over the corners; gain near 1.9
 XL2 pp pp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 $ 16 um2, 2.1 mV through the gain

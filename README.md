@@ -28,7 +28,7 @@ The datasheet, doc/datasheet.md, describes the neuron for you as a user of the I
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` with an empty HOME in a clean clone of commit e3c6fb1, in which `signoff run signoff/core.toml` and `signoff run signoff/hutin.toml` both ended SIGNOFF PASS. Later commits changed only documents, the plots' titles, the record scripts that run outside CI (crossings, characterisation, linearity) with their tests, and moved two repeated helpers (the search benches' includes and the layout scripts' GDS writing) into shared modules, with the drawn shapes unchanged. Every analog cell (bias, ota, cmfb, integrator, comparator, phases) is simulated as extracted from its layout (capacitance only) with the estimated wiring of the floorplan between the cells. The sequencer's standard cells are simulated from the kit's SPICE netlists, so signoff prints the start-up row, whose deck carries those cells, as met on the schematic. The worst value over the corners that the row names is shown, with its corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C), with the passives high at the slow corners and low at the fast one. doc/datasheet.md gives every corner's figure.
+Every figure below comes from one run: `bash .ci/run` with an empty HOME in a clean clone of commit e3c6fb1, in which `signoff run signoff/core.toml` and `signoff run signoff/hutin.toml` both ended SIGNOFF PASS. Later commits changed only documents, comments, the plots' titles, the record scripts that run outside CI (crossings, characterisation, linearity) with their tests, and moved two repeated helpers (the search benches' includes and the layout scripts' GDS writing) into shared modules, with the drawn shapes unchanged. Every analog cell (bias, ota, cmfb, integrator, comparator, phases) is simulated as extracted from its layout (capacitance only) with the estimated wiring of the floorplan between the cells. The sequencer's standard cells are simulated from the kit's SPICE netlists, so signoff prints the start-up row, whose deck carries those cells, as met on the schematic. The worst value over the corners that the row names is shown, with its corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C), ss_hot (ss, 1.7 V, 100 C) and ff_hot (ff, 1.9 V, 100 C), with the passives high at the slow corners and low at the fast one. doc/datasheet.md gives every corner's figure.
 
 | Row | Limit | Worst | Where | Best | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below comes from one run: `bash .ci/run` with an empty HOME in a cl
 
 In the same run signoff/core.toml found no DRC violation in any of the six cells, matched all six by LVS, extracted them, gave the same settling figures as hutin.toml, and its planted fault, a missing contact column in the OTA, was caught by LVS. signoff/hutin.toml caught its three planted faults: vocm and vbn exchanged on the CMFB's p1 refresh switches by the output common-mode row (161 to 270 mV over the corners), one side's Cf halved in the schematic and the drawing by the model row (23.2%), and the strobe one tick late by the logic bench (420 failed checks).
 
-The flip row's searches gave -0.56, +0.03, +0.07, +0.84 and +1.67 mV at -0.55, -0.3, 0, +0.3 and +0.55 V with the threshold pins driven through 1 kohm and 1 pF, -0.56 and +1.66 mV at -0.55 and +0.55 V through 100 ohm, and +0.01 and +0.49 mV through 5 kohm. In the mismatch row's 30 samples the threshold error had a mean of -5.66 mV beside its 5.88 mV sigma. The comparator's part (the output at the flip less the threshold) had a sigma of 4.54 mV and the OTA's offset a mean of -6.15 mV and a sigma of 1.87 mV. The neuron bench's ten placed frames lay within 0.86 mV of their places at every corner (0.78 mV at tt), and the output common mode at the strobe grew by 0.05 to 0.12 mV for each uA of the column's common-mode current.
+The flip row's searches gave -0.56, +0.03, +0.07, +0.84 and +1.67 mV at -0.55, -0.3, 0, +0.3 and +0.55 V with the threshold pins driven through 1 kohm and 1 pF, -0.56 and +1.66 mV at -0.55 and +0.55 V through 100 ohm, and +0.01 and +0.49 mV through 5 kohm. In the mismatch row's 30 samples the threshold error had a mean of -5.66 mV beside its 5.88 mV sigma. The comparator's part (the output at the flip less the threshold) had a sigma of 4.54 mV and the OTA's offset a mean of -6.15 mV and a sigma of 1.87 mV. The noise bench put the comparator's front end at 0.41 to 0.73 mV rms and its sampling kT/C at 0.14 to 0.19 mV rms of the output noise over the corners (0.51 and 0.16 mV rms at tt). The neuron bench's ten placed frames lay within 0.86 mV of their places at every corner (0.78 mV at tt), and the output common mode at the strobe grew by 0.05 to 0.12 mV for each uA of the column's common-mode current.
 
 ![Neuron outputs and fire bits at tt](doc/neuron_tt.png)
 
