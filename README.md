@@ -200,6 +200,7 @@ These runs are records, not gates. Each names its commit, and all of them have t
 - `make characterise` (doc/characterisation.md, commit 55abf88) characterised the OTA with its loads at the four CI corners: offset sigma 1.88 to 1.91 mV, open-loop gain 53.8 to 56.4 dB, common-mode rejection 61.8 dB at worst (ff_hot), and supply rejection 66.9 dB at worst (ss_cold), each from 30 samples.
 - `make linearity` (doc/linearity.md, commit a1fb54c) swept the model with the parameters of a model bench run at tt over full scale in 1 mV steps: the output departs from a line in charge by at most 0.039 mV, and the model's flip lies within 0.86 mV of each threshold from -0.55 to +0.55 V, which is within the sweep's 1 mV step.
 - `make review` ran the design review's cases. vcmfb_start on commit 55abf88: vcmfb started at 0 V brought the output common mode within 2 mV of its settled value after 5 frames at tt and at ss_cold, and started at vdd after 0 frames at tt and 1 at ss_cold. flip_cm on commit c3ec988: the flip at +0.3 V lay +0.87, +0.84 and +0.87 mV from the threshold with the threshold common mode at -5, 0 and +5 mV.
+- The neuron bench at fs_cold (fs, 1.7 V, 0 C), run on commit 200b1e1 through a copy of scripts/crossings.toml with the neuron bench of signoff/hutin.toml added: 0 wrong fire bits, the placed frames within 0.67 mV of their places, and the output common mode at the strobe 2.59 mV from vocm at worst, growing by 0.10 mV for each uA of the column's common-mode current. Running near-full-scale frames at this corner had reached 20.8 mV before the common-mode mend, on commit ed8d307.
 - `signoff sim signoff/hutin.toml comparator_check --corner tt` on commit 55abf88: the comparator with the phases block and the bias drew 60.8 uA and decided in 1.06 and 1.14 ns with plus and minus 2 mV in, and took all six fixed cases at +0.3 and plus and minus 0.57 V right.
 
 ## Not built yet

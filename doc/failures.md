@@ -94,7 +94,7 @@ The comparator's outer plates move from the threshold pins to the outputs 0.4 ns
 
 ## Cause of the common-mode gap with column current
 
-The gap that grew with the column's cells was isolated on the schematic at tt with lone frames after empty ones, each experiment changing one thing. Two causes of about 2 mV each were found. The column's common-mode charge lowers the OTA's inputs by about 0.2 V during integration, which raised the tail current by 5.5 uA through its output resistance and pulled vbp down through the tail's Cgd, so the top sources ran high too (2.1 mV at every corner; holding the input common mode with a bench source, or an ideal tail, removed it). And C2's output-side p2 switches (S3) carry C2's part of the ramp current, but the one passing 1.15 V measured 4.4 kohm against 0.78 kohm for the one at 0.65 V, so C2's outer plates lagged their outputs unequally and the CMFB read the common mode low (2.5 mV at tt, 3.3 mV at ss_cold for a 0.58 V output; an ideal CMFB removed it). The current through Cf, the sinks' output resistance and the comparator's kickback each gave 0.1 mV or less of the growth, and putting three quarters of the sinks on vcmfb gave nothing. The tail now has a cascode on vbpc (XMTC) and 50 bias units, S3 is 8 um NMOS and 12 um PMOS, and the outer-plate switches S1 and S3 open on late copies of p1 and p2 (p1d, p2d), after the inner-plate switches. Widening S3 alone had made the frame after a full-scale one fall by 4.8 mV, because S3's channel charge reached vcmfb while S4 was still closed, which the late phases prevent. On the schematic the neuron bench's worst strobe gap went from 8.7, 10.2 and 8.4 mV to 1.9, 3.4 and 2.0 mV at tt, ss_cold and ff_hot, with the unity-gain frequency 8 to 13% lower, because C2 now loads the outputs fully.
+The gap that grew with the column's cells was isolated on the schematic at tt with lone frames after empty ones, each experiment changing one thing. Two causes of about 2 mV each were found. The column's common-mode charge lowers the OTA's inputs by about 0.2 V during integration, which raised the tail current by 5.5 uA through its output resistance and pulled vbp down through the tail's Cgd, so the top sources ran high too (2.1 mV at every corner; holding the input common mode with a bench source, or an ideal tail, removed it). And C2's output-side p2 switches (S3) carry C2's part of the ramp current, but the one passing 1.15 V measured 4.4 kohm against 0.78 kohm for the one at 0.65 V, so C2's outer plates lagged their outputs unequally and the CMFB read the common mode low (2.5 mV at tt, 3.3 mV at ss_cold for a 0.58 V output; an ideal CMFB removed it). The current through Cf, the sinks' output resistance and the comparator's kickback each gave 0.1 mV or less of the growth, and putting three quarters of the sinks on vcmfb gave nothing. The tail now has a cascode on vbpc (XMTC) and 50 bias units, S3 is 8 um NMOS and 12 um PMOS, and the outer-plate switches S1 and S3 open on late copies of p1 and p2 (p1d, p2d), after the inner-plate switches. Widening S3 alone had made the frame after a full-scale one fall by 4.8 mV, because S3's channel charge reached vcmfb while S4 was still closed, which the late phases prevent. On the schematic the neuron bench's worst strobe gap went from 8.7, 10.2 and 8.4 mV to 1.9, 3.4 and 2.0 mV at tt, ss_cold and ff_hot, with the unity-gain frequency 8 to 13% lower, because C2 now loads the outputs fully. At fs_cold, where running near-full-scale frames had reached 20.8 mV on commit ed8d307, the neuron bench with every cell extracted gave 2.59 mV after the mend (commit 200b1e1, through a copy of scripts/crossings.toml with the neuron bench added).
 
 ## Placed frames moved between the neuron bench's passes
 
