@@ -14,8 +14,8 @@ XC2N rbn ran sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 * These open on p1d, after XS2, so their channel charge cannot reach C2's inner plate.
 XS1NP rap p1d vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 120 fF in 10 ns needs only a few kohm
 XS1PP rap p1db vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well on vocm keeps overdrive at ss_cold
-XS1NN ran p1d vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1PN ran p1db vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1NN ran p1d vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS1NP
+XS1PN ran p1db vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS1PP
 
 * Refresh in p1, inner plates to vbn
 XS2NP rbp p1 vbn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn near 0.77 V leaves about 0.2 V of drive at ss_cold
@@ -29,8 +29,8 @@ XS2PN rbn p1b vbn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.5
 * open on p2d, after XS4, so their channel charge stays on C2 and is cleared in p1.
 XS3NP rap p2d outp vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ about 0.2 kohm at 0.65 V
 XS3PP rap p2db outp vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ about 0.75 kohm at 1.15 V, where the NMOS is off
-XS3NN ran p2d outn vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-XS3PN ran p2db outn vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XS3NN ran p2d outn vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ as XS3NP
+XS3PN ran p2db outn vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ as XS3PP
 
 * Share in p2, inner plates to vcmfb
 XS4NP rbp p2 vcmfb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as the p1 switches, so both phases inject alike

@@ -4,29 +4,29 @@
 
 * Sampling capacitors, top plate on the gates
 XCSP gp ap sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF against about 0.07 pF of preamplifier gate, so the gates see 0.85 of the output; 0.16 mV rms of kT/C at the output (noise, tt)
-XCSN gn an sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCSN gn an sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ as XCSP
 
 * Outer plates on the threshold pins through reset and integration
 * The plates leave the outputs when the next reset starts, so a threshold
 * driver has the 35 ns of reset and integration to recover from the charge.
 XLNP ap load thp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 pF in 35 ns needs only tens of kohm
 XLPP ap loadb thp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the upper half of the threshold range
-XLNN an load thn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLPN an loadb thn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLNN an load thn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XLNP
+XLPN an loadb thn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XLPP
 
 * Outer plates on the integrator outputs in the decision
 XSNP ap sense inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moves 0.1 pF in series within 2.5 ns at ss_cold
 XSPP ap senseb inp vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSNP, for outputs above 0.9 V
-XSNN an sense inn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSPN an senseb inn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNN an sense inn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSNP
+XSPN an senseb inn vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSPP
 
 * Gates held at vocm until the decision
 * These open first, with the gates at a fixed level, so their charge is the
 * same on both sides and moves only the common mode.
 XZNP gp zero vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.55 pF to within 0.1 mV in 35 ns at ss_cold
 XZPP gp zerob vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well on vocm keeps overdrive at ss_cold
-XZNN gn zero vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZPN gn zerob vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XZNN gn zero vocm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XZNP
+XZPN gn zerob vocm vocm sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XZPP
 
 * Preamplifier
 * The StrongARM's input devices draw their channel charge at the strobe. Fed

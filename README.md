@@ -100,7 +100,7 @@ Where each matched group sits:
 | bias | Replica XMC3 with its cascode XMC2 | The NMOS band, XMC2 split in two halves mirrored about XMC3's centre |
 | phases | Gates | One row of 35 gate columns in signal-flow order, each PMOS over its NMOS. Every output leaves the bottom edge on a metal 3 trunk of the same length, so the two sides' switch drivers see equal wire. |
 
-Magic counts metal 4 over metal 3 inside each MIM's capm area (about 84 aF/um2) on top of the kit's MIM model, which already holds it. The extracted integrator therefore carries 53.5 fF across each Cf, 4.4% of it, that the silicon would not have, and the CMFB's and the comparator's capacitors carry the same. The neuron and flip benches add the extracted wiring across each Cf to their copy of Cf, so a frame is judged by the capacitance that the simulated integrator has (doc/failures.md).
+Magic counts metal 4 over metal 3 inside each MIM's capm area (about 84 aF/um2) on top of the kit's MIM model, which already holds it. The extracted integrator therefore carries 53.1 fF across each Cf (the neuron bench in the CI run of commit e3c6fb1), 4.4% of it, most of which the silicon would not have, and the CMFB's and the comparator's capacitors carry the same. The neuron and flip benches add the extracted wiring across each Cf to their copy of Cf, so a frame is judged by the capacitance that the simulated integrator has (doc/failures.md).
 
 ## Using it
 

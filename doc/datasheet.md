@@ -42,7 +42,7 @@ While rst_n is low, the sequencer holds the reset phase and asserts init, which 
 
 ## Setting the references
 
-Drive vcmi at 0.4 V and vocm at 0.9 V from low-impedance sources (the benches use 100 ohm with 10 pF of decoupling). vcmi sets where the column lines start each frame. It is low so that the PMOS input pair and its tail stay saturated at 1.7 V when slow and cold. The lines then fall with the column's common-mode charge, by (Qp + Qn)/2 over about 1.8 pF per side (the integrator's input and 0.5 pF of column wire), so keep the column's common-mode current at 14 uA or less to hold the lines above 0.15 V.
+Drive vcmi at 0.4 V and vocm at 0.9 V from low-impedance sources (the benches use 100 ohm with 10 pF of decoupling). vcmi sets where the column lines start each frame. It is low so that the PMOS input pair and its tail stay saturated at 1.7 V when slow and cold. The lines then fall with the column's common-mode charge, by (Qp + Qn)/2 over about 1.9 pF per side (1.35 pF of integrator input and 0.54 pF of column, model bench in the CI run of commit e3c6fb1), so keep the column's common-mode current at 14 uA or less to hold the lines above 0.15 V.
 
 Set the threshold as vthp = vocm + vth/2 and vthn = vocm - vth/2, with vth within full scale. Each threshold pin charges a 0.4 pF capacitor through reset and integration, 35 ns a frame, and is disconnected before the comparator decides, so the decision depends little on how the pins are driven. At each reset the pin supplies about 0.4 pF times the distance between its output and its threshold, at most 0.24 pC a frame, which is 6 uA on average at 25 MHz. The flip bench drove the pins through 100 ohm, 1 kohm and 5 kohm, each with 1 pF to ground, and the flip stayed within 1.7 mV of the threshold at every one (Electrical characteristics). No driver slower than 5 kohm with 1 pF was run. The comparator's gates are held at vocm while the threshold is sampled, so a common-mode gap between the threshold pins and the outputs moves the flip only through mismatch. The model bench's comparator deck gives the flip's shift as CMP_CM vth times the gap with CMP_CM = 0.0078 /V at tt, 0.02 mV for a 5 mV gap at 0.5 V.
 
@@ -159,7 +159,7 @@ reached through a lag of time constant TAU. The outputs sit about vocm + VOCM_ER
 | CMP_OFFSET | +0.410 mV | Comparator alone, flip at a zero threshold |
 | CMP_CM | +0.0078 /V | Comparator alone, flip at plus and minus 0.5 V with the input common mode 5 mV either side |
 
-CF is the extracted integrator's, 5.5% above the 1.2168 pF of the schematic's MIM units. About 53.5 fF a side of it (4.4%) is metal 4 over metal 3 that Magic counts inside each MIM's area on top of the kit's MIM model, which already holds it (doc/failures.md), so the silicon's gain is about 4.5% above what every extracted bench and this default give.
+CF is the extracted integrator's, 5.5% above the 1.2168 pF of the schematic's MIM units. Most of the 53.1 fF that the extracted netlist holds across each Cf (4.4%, neuron bench in the same run) is metal 4 over metal 3 that Magic counts inside each MIM's area on top of the kit's MIM model, which already holds it (doc/failures.md), so the silicon's gain is about 4.5% above what every extracted bench and this default give.
 
 The model bench (benches/model.py) measures these at the corner that it is given. It runs the integrator with a 200 uA packet on each side in turn and with none, the loop with its integrator load, the column's cells at three line levels, and the comparator alone. It then runs the transistor neuron and the model on the same eight charges across full scale, after one empty frame, and reads each frame 0.2 ns before its own comparator clock. Its column model also carries what the column bench's cells do beside their current, because these are measured effects of the bench's column rather than of the neuron: the cell current falls as the lines drop with the common-mode charge, and a cell node left discharged by the frame before draws charge as its word line rises.
 
