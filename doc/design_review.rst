@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete failing cases throu
      - The integrator lags its ramp by tau + Cf/gm, so a comparator that decides as the column current stops sees an output up to 13% short, and fires wrongly 30 mV from a +0.3 V threshold.
      - serious
      - The strobe rises on the falling clock edge in tick 7, 2.5 ns after the word lines stop. The OTA is sized for gm of 1.8 mS per input device at ss_hot (1.83 mS in an operating-point run). In the CI run of commit 5229e29 the loop bench's crossover at ss_hot is 167 MHz, which gives tau of 0.95 ns.
-     - ``flip`` searches at -0.55, -0.3, 0, +0.3 and +0.55 V, each after two running frames, and prints the output at the strobe, as clkc rises and at the end of tick 7. ``neuron`` runs +0.45 V thresholds against five and eight cells at every corner, and places the case of charges 30 mV either side of +0.45 V (six cells 30 mV below, seven 30 mV above) from a first pass's measured outputs, so that it holds at ss_hot too. It gave 0 wrong fires at every corner in the CI run of commit b0b8329.
+     - ``flip`` searches at -0.55, -0.3, 0, +0.3 and +0.55 V, each after two running frames, and prints the output at the strobe, as clkc rises and at the end of tick 7. Its charge arrives as a packet 5 ns into integration, so only the ``neuron`` bench's frames carry the ramp's lag. ``neuron`` runs +0.45 V thresholds against five and eight cells at every corner, and places the case of charges 30 mV either side of +0.45 V (six cells 30 mV below, seven 30 mV above) from a first pass's measured outputs, so that it holds at ss_hot too. It gave 0 wrong fires at every corner in the CI run of commit b0b8329.
    * - P2
      - AC benches sit at a wrong operating point, because gmin alone holds vcmfb and the common-mode loop is open at DC.
      - serious

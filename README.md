@@ -39,7 +39,7 @@ Every figure below comes from one run: `bash .ci/run` with an empty HOME in a cl
 | Output common mode at the strobe, largest distance from 0.9 V | at most 50 mV | 3.43 mV | ss_cold | 0.61 mV | met |
 | Wrong fire bits, typical corner | 0 | 0 | tt | | met |
 | Wrong fire bits, every corner | 0 | 0 | all four | | met |
-| Output at the strobe at the flip less the threshold, -0.55 to +0.55 V, three threshold drivers | at most 10 mV | 1.67 mV | tt, +0.55 V through 1 kohm | | met |
+| Output at the strobe at the flip less the threshold, -0.55 to +0.55 V, three threshold drivers, charge as a packet 5 ns into integration | at most 10 mV | 1.67 mV | tt, +0.55 V through 1 kohm | | met |
 | Firing-threshold error sigma, 30 samples at +0.57 V | at most 10 mV | 5.88 mV | tt | | met |
 | Total supply current | at most 3 mA | 1.381 mA | tt | | met |
 | Start-up, supply ramp to right fire bits | at most 2 us | 0.395 us | ss_cold | 0.275 us | met on the schematic |
@@ -54,7 +54,7 @@ Every figure below comes from one run: `bash .ci/run` with an empty HOME in a cl
 
 In the same run signoff/core.toml found no DRC violation in any of the six cells, matched all six by LVS, extracted them, gave the same settling figures as hutin.toml, and its planted fault, a missing contact column in the OTA, was caught by LVS. signoff/hutin.toml caught its three planted faults: vocm and vbn exchanged on the CMFB's p1 refresh switches by the output common-mode row (161 to 270 mV over the corners), one side's Cf halved in the schematic and the drawing by the model row (23.2%), and the strobe one tick late by the logic bench (420 failed checks).
 
-The flip row's searches gave -0.56, +0.03, +0.07, +0.84 and +1.67 mV at -0.55, -0.3, 0, +0.3 and +0.55 V with the threshold pins driven through 1 kohm and 1 pF, -0.56 and +1.66 mV at -0.55 and +0.55 V through 100 ohm, and +0.01 and +0.49 mV through 5 kohm. In the mismatch row's 30 samples the threshold error had a mean of -5.66 mV beside its 5.88 mV sigma. The comparator's part (the output at the flip less the threshold) had a sigma of 4.54 mV and the OTA's offset a mean of -6.15 mV and a sigma of 1.87 mV. The noise bench put the comparator's front end at 0.41 to 0.73 mV rms and its sampling kT/C at 0.14 to 0.19 mV rms of the output noise over the corners (0.51 and 0.16 mV rms at tt). The neuron bench's ten placed frames lay within 0.86 mV of their places at every corner (0.78 mV at tt), and the output common mode at the strobe grew by 0.05 to 0.12 mV for each uA of the column's common-mode current.
+The flip row's searches, with the charge as a packet 5 ns into integration, gave -0.56, +0.03, +0.07, +0.84 and +1.67 mV at -0.55, -0.3, 0, +0.3 and +0.55 V with the threshold pins driven through 1 kohm and 1 pF, -0.56 and +1.66 mV at -0.55 and +0.55 V through 100 ohm, and +0.01 and +0.49 mV through 5 kohm. In the mismatch row's 30 samples the threshold error had a mean of -5.66 mV beside its 5.88 mV sigma. The comparator's part (the output at the flip less the threshold) had a sigma of 4.54 mV and the OTA's offset a mean of -6.15 mV and a sigma of 1.87 mV. The noise bench put the comparator's front end at 0.41 to 0.73 mV rms and its sampling kT/C at 0.14 to 0.19 mV rms of the output noise over the corners (0.51 and 0.16 mV rms at tt). The neuron bench's ten placed frames lay within 0.86 mV of their places at every corner (0.78 mV at tt), and the output common mode at the strobe grew by 0.05 to 0.12 mV for each uA of the column's common-mode current.
 
 ![Neuron outputs and fire bits at tt](doc/neuron_tt.png)
 

@@ -44,7 +44,7 @@ While rst_n is low, the sequencer holds the reset phase and asserts init, which 
 
 Drive vcmi at 0.4 V and vocm at 0.9 V from low-impedance sources (the benches use 100 ohm with 10 pF of decoupling). vcmi sets where the column lines start each frame. It is low so that the PMOS input pair and its tail stay saturated at 1.7 V when slow and cold. The lines then fall with the column's common-mode charge, by (Qp + Qn)/2 over about 1.9 pF per side (1.35 pF of integrator input and 0.54 pF of column, model bench in the CI run of commit e3c6fb1), so keep the column's common-mode current at 14 uA or less to hold the lines above 0.15 V.
 
-Set the threshold as vthp = vocm + vth/2 and vthn = vocm - vth/2, with vth within full scale. Each threshold pin charges a 0.4 pF capacitor through reset and integration, 35 ns a frame, and is disconnected before the comparator decides, so the decision depends little on how the pins are driven. At each reset the pin supplies about 0.4 pF times the distance between its output and its threshold, at most 0.24 pC a frame, which is 6 uA on average at 25 MHz. The flip bench drove the pins through 100 ohm, 1 kohm and 5 kohm, each with 1 pF to ground, and the flip stayed within 1.7 mV of the threshold at every one (Electrical characteristics). No driver slower than 5 kohm with 1 pF was run. The comparator's gates are held at vocm while the threshold is sampled, so a common-mode gap between the threshold pins and the outputs moves the flip only through mismatch. The model bench's comparator deck gives the flip's shift as CMP_CM vth times the gap with CMP_CM = 0.0078 /V at tt, 0.02 mV for a 5 mV gap at 0.5 V.
+Set the threshold as vthp = vocm + vth/2 and vthn = vocm - vth/2, with vth within full scale. Each threshold pin charges a 0.4 pF capacitor through reset and integration, 35 ns a frame, and is disconnected before the comparator decides, so the decision depends little on how the pins are driven. At each reset the pin supplies about 0.4 pF times the distance between its output and its threshold, at most 0.24 pC a frame, which is 6 uA on average at 25 MHz. The flip bench drove the pins through 100 ohm, 1 kohm and 5 kohm, each with 1 pF to ground, and the flip, searched with the charge delivered as a packet 5 ns into integration, stayed within 1.7 mV of the threshold at every one (Electrical characteristics). No driver slower than 5 kohm with 1 pF was run. The comparator's gates are held at vocm while the threshold is sampled, so a common-mode gap between the threshold pins and the outputs moves the flip only through mismatch. The model bench's comparator deck gives the flip's shift as CMP_CM vth times the gap with CMP_CM = 0.0078 /V at tt, 0.02 mV for a 5 mV gap at 0.5 V.
 
 Draw 10 uA out of iref with a current source, as the benches do.
 
@@ -85,7 +85,9 @@ The flip bench's nine searches gave:
 | +0.30 V | +0.84 mV | | |
 | +0.55 V | +1.67 mV | +1.66 mV | +0.49 mV |
 
-In the 30 mismatch samples the threshold error had a mean of -5.66 mV and a sigma of 5.88 mV. Its parts were the OTA's offset (mean -6.15 mV, sigma 1.87 mV at its input) and the comparator's, the output at the flip less the threshold, with a sigma of 4.54 mV. The comparator alone (comparator_check at tt on commit 55abf88) draws 60.8 uA and sets q 1.06 ns (rising) and 1.14 ns (falling) after its clock with 2 mV in.
+Each search delivers its charge as a 200 uA packet 5 ns into integration, so the output has settled by the strobe. When the column's cells conduct until the word lines fall, the comparator decides while the output still lags the ramp, and the firing point lies further from the threshold, more so toward full scale. The flip bench does not measure that case.
+
+In the 30 mismatch samples, with the same packet drive, the threshold error had a mean of -5.66 mV and a sigma of 5.88 mV. Its parts were the OTA's offset (mean -6.15 mV, sigma 1.87 mV at its input) and the comparator's, the output at the flip less the threshold, with a sigma of 4.54 mV. The comparator alone (comparator_check at tt on commit 55abf88) draws 60.8 uA and sets q 1.06 ns (rising) and 1.14 ns (falling) after its clock with 2 mV in.
 
 ## OTA characterisation
 
